@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/kimzo.toml
+CORNER ?= tt
+BENCH ?= loop
+
+.PHONY: all loop decks test signoff check sim crossings clean
+
+all: decks test
+
+# the main job: the whole circuit at the typical corner, with its three bit streams
+loop: decks
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27
+
+decks: benches/settling.sp
+
+benches/settling.sp: benches/settling_gen.py
+	$(PYTHON) benches/settling_gen.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: decks
+	signoff run $(CONFIG)
+
+check: test signoff
+
+sim: decks
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build .pytest_cache

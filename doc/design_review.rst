@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the
+specification. Each finding below is kept with its severity, the fix taken and the test or run that
+covers it. A cover that names a part not built yet is open until that part lands, and is listed in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cell 2's held current had no path in ph1, so overlap moved the held gate and the mirror
+       output was wrong by about 23% of A on one sign.
+     - high
+     - Cell 2's drain (xo) delivers +X(n) in ph1, and the slope mirror adds only (B − 1)·X(n) at
+       bo. Every route of xo and bo in kimzo_steer has a partner, so neither node floats.
+     - slope (B for positive and negative inputs), loop map_error_pct at every corner.
+   * - R2
+     - A mirror that scaled B·(J + X) turned 1% of ratio error into 7.2% of A of map offset.
+     - high
+     - The mirror carries only (B − 1)·J, cancelled by p units matched to cell 2's own J units.
+     - slope zero_pct for each code, b_ratio_mismatch, x_bound_mismatch.
+   * - R3
+     - A map error computed from the analog sign charged 2A for each decision near zero.
+     - high
+     - map_error_pct takes s(n) from the latched bit and B from the decoded code. wrong_decisions
+       counts only decisions where abs(X) exceeds 5% of A.
+     - Tests of kimzomeas.loop on a synthetic orbit with a planted 1% comparator offset (error near
+       zero) and a slope 10% high (fails); the decisions row.
+   * - R4
+     - A map offset of 5% of A used up the function rows and the ones window.
+     - high
+     - Map offset budget of 2% of A at every corner and 2% at 1 sigma of mismatch.
+     - loop at the six corner and temperature points; the model's ones fraction (model not built
+       yet).
+   * - R5
+     - A part with D forced to 0 could pass the production test on its transition fraction.
+     - high
+     - The test logic also requires a longest run of at least 3 in each stream, with windows from
+       the model.
+     - test_logic (not built yet).
+   * - R6
+     - The ones fraction fails in the ideal equations with the code applied in the same cycle.
+     - medium
+     - The code is now registered (see C1), which brings the ideal ones fraction to 0.447 to 0.507.
+       The row stays binding.
+     - model bench at each corner (not built yet).
+   * - R7
+     - The core benches could not read the held current once the core is drawn.
+     - medium
+     - Every core bench holds kimzo_steer and kimzo_comp as the next stage and reads currents from
+       kimzo_steer's route devices, which stay schematic.
+     - slope, settling and supply_step; the extracted core is not drawn yet.
+   * - R8
+     - The supply-step budget left out the clock lines.
+     - medium
+     - supply_step drives the phases through kimzo_clkgen on the stepped supply, at code 3.
+     - supply_step at the six corner and temperature points.
+   * - R9
+     - The comparator bench under-loaded the sense node.
+     - medium
+     - The comparator bench holds the core, the route switches and the comparator's next stage.
+     - comparator_offset with 30 samples at tt, ss and ff.
+   * - R10
+     - Offset and matching rows were judged at typical only.
+     - medium
+     - comparator_offset runs at three corners; b_ratio_mismatch and x_bound_mismatch added.
+     - Those rows. The crossing runs outside CI have not been made yet.
+   * - R11
+     - The CI budget counted the longest run instead of the sum.
+     - medium
+     - Budget is the sum of every run; short benches carry the faults.
+     - Per-bench CPU time of the whole signoff run, recorded in the README.
+   * - R12
+     - A downward supply step at 1.62 V leaves the supply range.
+     - low
+     - Each step goes away from the corner's supply and back: up at 1.62 V, down at 1.98 V and
+       both ways at 1.8 V.
+     - supply_step.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the code applied to the same X that produced the bits, the slope depends on the sign
+       and the ideal ones fraction reaches 0.57 against 0.55.
+     - high
+     - kimzo_norm registers D1 and D0 in kit flip-flops on the rising clock edge, reset to 0, ahead
+       of the force muxes, so D(n + 1) is a function of dout(n). The model and test windows must
+       use the same delay.
+     - Project row code_timing (loop.code_errors, every cycle's code against the previous cycle's
+       bits) at every corner; ones_fraction on the model (not built yet).
+   * - C2
+     - The settling bench timed xo + bo after cell 2 already held, so a cell with tau of 10 ns
+       passed.
+     - medium
+     - settling compares the first held current after a full-scale step with the current held
+       after four more periods, sweeps each cell's tracking time (cell 1 by the step's place in
+       ph1, cell 2 by the width of ph2), and reports the shortest tracking time within 0.5% of A
+       for the slower cell.
+     - settling at ss for both temperatures; settle1_ns and settle2_ns printed.
+   * - C3
+     - The supply-step bench read only cell 2's hold, while cell 1's gate moves about 1.8 times as
+       far.
+     - medium
+     - Steps land in ph1 and early and late in ph2, and each is judged on the next ph1's xo + bo
+       against the ph1 before the step.
+     - supply_step at the six corner and temperature points.

@@ -1,0 +1,83 @@
+"""Held current shift across supply steps, supply_step bench."""
+import numpy as np
+
+from . import cli
+from .waves import MeasureError, crossings, read_waves
+
+COLUMNS = ["vdd", "ph1", "ixo", "ibo"]
+STEP = 0.05
+MIN_PLATEAU = 5e-9
+SETTLE = 3e-9
+
+
+def plateaus(waves):
+    supply = waves["vdd"]
+    groups = []
+    first = 0
+    for i in range(1, len(supply) + 1):
+        if i == len(supply) or abs(supply[i] - supply[first]) > 0.5 * STEP:
+            groups.append((first, i - 1))
+            first = i
+
+    # ramp samples form short groups and are dropped
+    merged = []
+    for first, last in groups:
+        if waves.time[last] - waves.time[first] < MIN_PLATEAU:
+            continue
+        level = np.median(supply[first:last + 1])
+        if merged and abs(level - merged[-1][2]) <= STEP:
+            merged[-1] = (merged[-1][0], last, merged[-1][2])
+        else:
+            merged.append((first, last, level))
+    return merged
+
+
+def supply_steps(waves):
+    found = []
+    levels = plateaus(waves)
+    for (_, last, low), (first, _, high) in zip(levels, levels[1:]):
+        span = slice(last, first + 1)
+        level = waves["vdd"][span] - 0.5 * (low + high)
+        times = crossings(waves.time[span], level, high > low)
+        if not times.size:
+            raise MeasureError(
+                f"{waves.path}: supply step at {waves.time[last]:.6g} s has no clean edge")
+        found.append(times[0])
+    return found
+
+
+def measure(waves, a):
+    if a <= 0:
+        raise MeasureError("A must be positive")
+    found = supply_steps(waves)
+    if not found:
+        raise MeasureError(f"{waves.path}: no supply step found")
+    ends = waves.ends("ph1")
+
+    shifts = []
+    for step in found:
+        before = ends[ends < step]
+        after = ends[ends >= step + SETTLE]
+        if not before.size or not after.size:
+            raise MeasureError(
+                f"{waves.path}: no ph1 on both sides of the step at {step * 1e9:.4g} ns")
+        times = [before[-1], after[0]]
+        out = waves.at("ixo", times) + waves.at("ibo", times)
+        shifts.append(100 * abs(out[1] - out[0]) / a)
+
+    figures = {"hold_shift_pct": max(shifts), "steps": len(shifts)}
+    for k, shift in enumerate(shifts, 1):
+        figures[f"shift_{k}_pct"] = shift
+    return figures
+
+
+def main():
+    parser = cli.parser("supply", "Held current shift across supply steps.")
+    parser.add_argument("--a", type=float, default=1e-5)
+    parser.add_argument("file")
+    args = parser.parse_args()
+    cli.report(measure(read_waves(args.file, COLUMNS), args.a))
+
+
+if __name__ == "__main__":
+    cli.run("supply", main)
