@@ -49,3 +49,32 @@ The supply_step bench first tied the slope code to the stepped supply through 0 
 KLU the transient then needed about 30 Newton iterations a point and did not finish in 10 minutes.
 Tying the code through 1 ohm resistors, and putting the same 200 pF decoupling on the stepped
 supply as on the other benches, removed the stall.
+
+xo floated through the non-overlap gap
+--------------------------------------
+In the first whole loop at tt, xo fell by 0.2 V between the end of ph2 and the start of the sense
+window, because cell 2 already held and no route was closed. That charge reached the sense node as
+soon as the window opened and was worth about 2 uA. The sense window now opens when ph2 ends
+(kimzo_clkgen), so cell 2's held current flows into the comparator through the gap.
+
+The regenerative latch decided large inputs the wrong way
+---------------------------------------------------------
+With the first comparator (a preamp into a StrongARM latch), the loop at tt latched 1 for
+X = -4 uA. The preamp outputs sat 0.4 V apart in the right order at the strobe, and the latch still
+resolved the other way once its kickback had moved both outputs by 0.25 to 0.4 V. The comparator
+bench had ramped only within 10% of A, where the latch worked. The latch and its hold gates were
+replaced by a mirror-loaded second stage, two kit inverters and a kit flip-flop clocked by the
+strobe, which keep the sign for any input the clamps pass. The comparator bench at tt then gave
+an offset of 3.6% of A with 2 of 80 periods out of order, and the loop at tt gave 1 wrong decision
+(X = 0.57 uA) in 300.
+
+Held current after a supply step
+--------------------------------
+supply_step at tt reads 8.6% of A against the 1% row. The worst steps land 8 ns before the end of
+ph2, while cell 2 still samples, and both directions give about the same shift, so the error is
+the disturbance of the sampling cell that has not settled out by the end of ph2. Steps in ph1 and
+early in ph2 give 1.2% to 2.7% of A. Decoupling pbias and pcas to vdd and nbias and ncas to vss
+with 200 fF MIM capacitors was tried (supply_step, tt, schematic) and gave 8.9% of A, so it was
+taken out. The cure is a faster cell 2 (its settle2_ns is 28 ns at tt against 8.5 ns for cell 1,
+because its gate carries the mirror's four units as well) and a J source with less drain
+capacitance to the n-well, which has not been tried yet.
