@@ -78,3 +78,30 @@ with 200 fF MIM capacitors was tried (supply_step, tt, schematic) and gave 8.9% 
 taken out. The cure is a faster cell 2 (its settle2_ns is 28 ns at tt against 8.5 ns for cell 1,
 because its gate carries the mirror's four units as well) and a J source with less drain
 capacitance to the n-well, which has not been tried yet.
+
+Kit flip-flops mis-resolve at a 0.5 ns time step
+------------------------------------------------
+norm at tt and -40 C reports 2 wrong periods, and the loop at the same point 3 cycles whose code
+does not follow the previous bits. In both, the D0 register (sky130_fd_sc_hd__dfrtp_1) keeps a 1
+while its input has been 0 for 90 ns before the clock edge. The same norm deck passes with a
+0.2 ns or 0.05 ns maximum step, and with .option trtol=1 at 0.5 ns (5.2 s against 6.8 s for the
+0.2 ns step). The comparator's decision register is the same cell, and the wrong decisions of the
+cold tt and ff loops (8 and 23) are suspected to share the cause. The benches still run at a
+0.5 ns step with the default trtol in the recorded whole run; the change to trtol=1 has not been
+run at every corner yet, so the rows stay in signoff/pending.
+
+The slope mirror fails at the slow corner
+-----------------------------------------
+slope at ss reads B between 0.83 and 0.95 for every code and an output of 35% to 65% of A at zero
+input, at both temperatures, while tt and ff at -40 C stay within 1.2%. The mirror's n units then
+sink several microamperes more than its p units supply, which points at a device out of
+saturation at 1.62 V. Raising ncas by an eighth-width diode in kimzo_bias was tried (slope, ss
+-40 C and tt 27 C, schematic): ss stayed at 53.8% and tt rose from 0.7% to 10.1%, so the change
+was taken out. The cause has not been found yet.
+
+Settling of cell 2
+------------------
+settling at tt gives 8.5 ns for cell 1 and 28 ns for cell 2, and at ss -40 C 31.9 ns and 88.8 ns.
+Cell 2's gate carries the mirror's four units besides its own five and is charged through the copy
+switch, so its time constant is about three times cell 1's. At ss 85 C the cell 2 error did not
+fall between the two longest trials, so the bench gives no figure there.

@@ -75,7 +75,8 @@ First review
      - Offset and matching rows were judged at typical only.
      - medium
      - comparator_offset runs at three corners; b_ratio_mismatch and x_bound_mismatch added.
-     - Those rows. The crossing runs outside CI have not been made yet.
+     - Those rows. The crossing runs outside CI (slow and cold, fast and hot at 1.62 V) have not
+       been made yet.
    * - R11
      - The CI budget counted the longest run instead of the sum.
      - medium
