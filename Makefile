@@ -3,7 +3,7 @@ CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop decks test signoff check sim crossings clean
+.PHONY: all loop decks test signoff check sim plots clean
 
 all: decks test
 
@@ -29,3 +29,7 @@ sim: decks
 
 clean:
 	rm -rf build .pytest_cache
+
+# datasheet plot from the last whole run (needs matplotlib)
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_return_map.py --title "loop, tt 27 C, schematic: three channels, 100 cycles" build/signoff/kimzo/spec/loop/tt/loop.dat doc/return_map_tt.png

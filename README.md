@@ -85,6 +85,13 @@ with every corner is build/signoff/kimzo/spec/table.md after a run.
 | clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.25 ns worst | clkgen, ff 85 C | met |
 | norm_code, norm_reset (project rows) | 0 | 0 to 2, 0 | norm, six points | 5 of 6, 6 of 6 met |
 
+![Return map at tt](doc/return_map_tt.png)
+
+The return map above is X(n + 1) against X(n) of the three channels in the loop bench at tt and
+27 C (schematic), each point coloured by the slope code of its cycle, over the ideal map for each
+code. `make plots` redraws it from the last whole run with scripts/plot_return_map.py, which needs
+matplotlib.
+
 Every figure is from the schematic netlist. The three cold or slow failures have known causes
 recorded in doc/design_notes.rst, and every unmet row stands in signoff/pending with its best
 figure. The model, test logic and layout rows are not built yet.
