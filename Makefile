@@ -3,13 +3,17 @@ CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop decks test signoff check sim plots clean
+.PHONY: all loop deps decks test signoff check sim plots clean
 
 all: decks test
 
 # the main job: the whole circuit at the typical corner, with its three bit streams
-loop: decks
+loop: deps decks
 	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27
+	@grep -h "^stream" build/signoff/kimzo.sim.loop/spec/loop/*/post.log
+
+deps:
+	$(PYTHON) -m pip install -q numpy pytest
 
 decks: benches/settling.sp
 
@@ -22,7 +26,7 @@ test:
 signoff: decks
 	signoff run $(CONFIG)
 
-check: test signoff
+check: deps test signoff
 
 sim: decks
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
