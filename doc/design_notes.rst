@@ -93,11 +93,19 @@ run at every corner yet, so the rows stay in signoff/pending.
 The slope mirror fails at the slow corner
 -----------------------------------------
 slope at ss reads B between 0.83 and 0.95 for every code and an output of 35% to 65% of A at zero
-input, at both temperatures, while tt and ff at -40 C stay within 1.2%. The mirror's n units then
-sink several microamperes more than its p units supply, which points at a device out of
-saturation at 1.62 V. Raising ncas by an eighth-width diode in kimzo_bias was tried (slope, ss
--40 C and tt 27 C, schematic): ss stayed at 53.8% and tt rose from 0.7% to 10.1%, so the change
-was taken out. The cause has not been found yet.
+input, at both temperatures, while tt and ff at -40 C stay within 1.2%. A transient at ss and
+-40 C showed the cause: the mirror's p units reach bo through nfet switches whose source sits near
+0.62 V, so at 1.62 V and -40 C the switch has about 1 V of gate drive against a threshold near
+0.85 V. Each p unit's cascode drain rises to 1.55 V, the cascode leaves saturation and the p units
+fall short of the n units. Two attempts are recorded:
+
+1. Raising ncas by an eighth-width diode in kimzo_bias (slope, ss -40 C and tt 27 C, schematic):
+   ss stayed at 53.8% and tt rose from 2.2% to 10.1%. Taken out.
+2. Transmission gates with a pfet_01v8_lvt half (w=1, l=0.35) for the p units' switches in the
+   mirror and in the +A steering: slope gave 3.9% at ss -40 C, 5.3% at ss 85 C and 1.8% at tt
+   27 C, but a whole run then gave a map error of 35% in the loop at tt 27 C (1.6% at tt 85 C),
+   against 3.0% before. The cause was not found in the time available, so the change was taken
+   out and the rows stay in signoff/pending.
 
 Settling of cell 2
 ------------------
