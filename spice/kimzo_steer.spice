@@ -1,18 +1,19 @@
-.subckt kimzo_steer vdd vss xo bo xin sense s sb ph1s ph1sb trk trkb rsk rskb seedp1 seedp2 seedn1 seedn2 pbias pcas nbias ncas
+.subckt kimzo_steer vdd vss xo bo xin dump sense s sb ph1s ph1sb trk trkb rsk rskb seedp1 seedp2 seedn1 seedn2 pbias pcas nbias ncas
 
 * xo routes
+* the nfet halves are lvt, since a regular nfet near 0.6 V has almost no drive at ss 1.62 V -40 C
 * every route has its drain on the xo side, so the sum of their drain currents is x
-XMXSN xo ph1s sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 kohm, 20 mv at full scale
+XMXSN xo ph1s sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: about 1.5 kohm at ss -40 C
 XMXSP xo ph1sb sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, as the comparator's dummies assume
-XMXIN xo trk xin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXIN xo trk xin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXIP xo trkb xin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXDN xo rsk dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXDN xo rsk dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMXDP xo rskb dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bo routes
-XMBIN bo trk xin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIN bo trk xin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBIP bo trkb xin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBDN bo trkb dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBDN bo trkb dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBDP bo trk dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering decode
@@ -22,16 +23,17 @@ Xsnk trk s vss vss vdd vdd snk sky130_fd_sc_hd__and2_1
 Xsnkb trk s vss vss vdd vdd snkb sky130_fd_sc_hd__nand2_1
 
 * +a source, one p unit
+* steered by pfets from the cascode's drain, so the p current never relies on an nfet near 0.6 V
 XMAP ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
 XMAPC aps pcas ap vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMAPX aps src xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAPD aps srcb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAPX aps srcb xin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps aps well below the cascode's limit
+XMAPD aps src dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the xin switch
 
 * -a sink, one n unit
 XMAN an nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua
 XMANC ans ncas an vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMANX xin snk ans vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAND dump snkb ans vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMANX xin snk ans vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAND dump snkb ans vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump
 * holds the unused outputs near the memory cells' input level, so a route that opens
@@ -44,22 +46,22 @@ XMDD dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16
 
 * reset seed
 * quarter-a units chosen by the ties seedp1 (+a/4), seedp2 (+a/2), seedn1 (-a/4), seedn2 (-a/2)
-Xep1 rsk seedp1 vss vss vdd vdd ep1 sky130_fd_sc_hd__and2_1
-Xep2 rsk seedp2 vss vss vdd vdd ep2 sky130_fd_sc_hd__and2_1
+Xep1 rsk seedp1 vss vss vdd vdd ep1b sky130_fd_sc_hd__nand2_1
+Xep2 rsk seedp2 vss vss vdd vdd ep2b sky130_fd_sc_hd__nand2_1
 Xen1 rsk seedn1 vss vss vdd vdd en1 sky130_fd_sc_hd__and2_1
 Xen2 rsk seedn2 vss vss vdd vdd en2 sky130_fd_sc_hd__and2_1
 XMSP1 sp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 ua
 XMSP1C sp1c pcas sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP1X sp1c ep1 xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1X sp1c ep1b xin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet, as the +a switch
 XMSP2 sp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua
 XMSP2C sp2c pcas sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSP2X sp2c ep2 xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2X sp2c ep2b xin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet, as the +a switch
 XMSN1 sn1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 ua
 XMSN1C sn1c ncas sn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN1X xin en1 sn1c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1X xin en1 sn1c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN2 sn2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua
 XMSN2C sn2c ncas sn2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN2X xin en2 sn2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2X xin en2 sn2c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 Cwxin xin vss 8f
