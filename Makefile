@@ -8,9 +8,15 @@ BENCH ?= loop
 all: decks test
 
 # the main job: the whole circuit at the typical corner, with its three bit streams
+# the streams are printed even when a row misses; the exit status then says so
 loop: deps decks
-	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27
-	@grep -h "^stream" build/signoff/kimzo.sim.loop/spec/loop/*/post.log
+	@status=0; \
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27 || status=$$?; \
+	grep -h "^stream" build/signoff/kimzo.sim.loop/spec/loop/*/post.log || status=1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make loop: a row missed or the run gave no streams (exit $$status); see the 'row' lines above" >&2; \
+	fi; \
+	exit $$status
 
 deps:
 	$(PYTHON) -m pip install -q numpy pytest

@@ -48,7 +48,8 @@ run
 meas tran supply avg v(vdd) from=0 to=1780n
 let half = supply / 2
 
-* expected code in each period, sampled 45 ns after the rising edge, just before ph1 ends
+* expected code in each period, sampled 45 ns after the rising edge, just before the registers take
+* the next one on the falling edge
 * periods 0 to 2 are in reset with bits 111 present
 let period = 0
 let errors = 0
@@ -70,7 +71,7 @@ foreach code 0 0 0 3 0 1 0 2 1 3 2 3 0 3 1 2 2 1
 end
 
 * register and force paths into d1
-meas tran clk_to_d trig v(clk) val=$&half rise=1 td=300n targ v(d1) val=$&half rise=1 td=300n
+meas tran clk_to_d trig v(clk) val=$&half fall=1 td=200n targ v(d1) val=$&half rise=1 td=200n
 meas tran force_to_d trig v(d_force1) val=$&half rise=1 td=1300n targ v(d1) val=$&half rise=1 td=1300n
 let clk_to_d_ns = clk_to_d * 1e9
 let force_to_d_ns = force_to_d * 1e9

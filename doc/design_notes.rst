@@ -113,3 +113,61 @@ settling at tt gives 8.5 ns for cell 1 and 28 ns for cell 2, and at ss -40 C 31.
 Cell 2's gate carries the mirror's four units besides its own five and is charged through the copy
 switch, so its time constant is about three times cell 1's. At ss 85 C the cell 2 error did not
 fall between the two longest trials, so the bench gives no figure there.
+
+Switches near 0.6 V starve at the slow corner
+---------------------------------------------
+Every switch that carries a cell current sits near 0.6 V, where a regular nfet_01v8 has about
+0.1 V of drive at ss 1.62 V and -40 C, and the pfet half of a transmission gate hardly conducts at
+any corner. The mirror's p units and the +A source reached bo and xin through such nfets, so their
+cascodes left saturation and B read 0.83 to 0.95 at ss. Three changes were made together:
+
+1. The n and p halves of each slope mirror unit meet at one node, and only their difference
+   (X/5, at most 2.4 uA) is steered to bo or to the dump. No p current passes a switch.
+2. The +A source and the positive seeds are steered by pfet_01v8_lvt devices at the cascode's
+   drain, gated by the complement of the decode.
+3. The nfet half of every memory, copy and route switch near 0.6 V is nfet_01v8_lvt (the memory
+   and copy switches 2 um wide).
+
+slope with these changes (schematic, 0.5 ns step, gear integration) gives a worst B error of
+0.55% at ss -40 C, 0.73% at tt -40 C and 1.08% at ff -40 C, against about 50% at ss before.
+The hot points are still out (4.26% at ss 85 C, 3.35% at ff 85 C, 2.67% at tt 85 C); see the note
+on the hot loss below.
+
+The trapezoidal rule rang on the route currents
+-----------------------------------------------
+slope at tt -40 C with the default trapezoidal integration and a 0.5 ns step read xo 0.3 uA apart
+from one time point to the next on a constant input (-5.85 uA and -6.14 uA alternately), so the
+held current sampled at the end of ph1 depended on which point the sample fell between, and B for
+code 1 read 1.30 on one plateau. The same deck with trtol=1 still rang. Gear integration damps it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration (slope, tt -40 C, schematic)
+     - Worst B error
+     - Output at zero input
+     - CPU time
+   * - trapezoidal, trtol 7 (default)
+     - 6.98%
+     - 4.65% of A
+     - 60 s
+   * - trapezoidal, trtol 1
+     - 1.66%
+     - 0.58% of A
+     - 134 s
+   * - trapezoidal, xmu 0.4
+     - 1.06%
+     - 3.29% of A
+     - 72 s
+   * - gear, trtol 7
+     - 0.73%
+     - 0.60% of A
+     - 94 s
+   * - gear, trtol 1
+     - 0.66%
+     - 0.59% of A
+     - 167 s
+
+Gear with the default trtol agrees with gear at trtol 1 within 0.002 in every B and 0.02% of A at
+zero input, so every bench now runs with method=gear, set once in the [spice] options of
+signoff/kimzo.toml.

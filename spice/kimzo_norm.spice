@@ -1,8 +1,10 @@
 .subckt kimzo_norm vdd vss clk rst_n dout1 dout2 dout3 d_force_en d_force1 d_force0 d1 d1b d0 d0b
 
 * clock input
-xclk_buffer clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_1
-cclk_buffered clk_buffered vss 3f
+* the registers take the falling edge, so a new code reaches the mirrors while cell 2 tracks and bo
+* dumps, never while cell 2 holds
+xclk_invert clk vss vss vdd vdd clk_falling sky130_fd_sc_hd__clkinv_1
+cclk_falling clk_falling vss 3f
 
 * slope code
 xmajority dout1 dout2 dout3 vss vss vdd vdd code1 sky130_fd_sc_hd__maj3_1
@@ -11,9 +13,10 @@ ccode1 code1 vss 2f
 ccode0 code0 vss 2f
 
 * code register
-* dout moves 5 to 10 ns after the rising edge, so each edge takes the previous cycle's bits
-xregister1 clk_buffered code1 rst_n vss vss vdd vdd held1 sky130_fd_sc_hd__dfrtp_1
-xregister0 clk_buffered code0 rst_n vss vss vdd vdd held0 sky130_fd_sc_hd__dfrtp_1
+* dout settles about 15 ns after the rising edge, so the falling edge has 35 ns of setup and the
+* code used in each ph1 is still the normalizer of the previous cycle's bits
+xregister1 clk_falling code1 rst_n vss vss vdd vdd held1 sky130_fd_sc_hd__dfrtp_1
+xregister0 clk_falling code0 rst_n vss vss vdd vdd held0 sky130_fd_sc_hd__dfrtp_1
 cheld1 held1 vss 2f
 cheld0 held0 vss 2f
 
