@@ -3,7 +3,7 @@ CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop deps decks test signoff check sim plots clean
+.PHONY: all loop deps decks test signoff check sim crossings plots clean
 
 all: decks test
 
@@ -36,6 +36,16 @@ check: deps test signoff
 
 sim: decks
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# crossings of the ranges, outside CI: fast and hot at 1.62 V, slow and cold at 1.98 V
+CROSSING_BENCHES := loop slope settling supply_step
+crossings: decks
+	@status=0; \
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --samples 0 --at vdd=1.62 --at temp=85 \
+	  --out build/crossings/ff_1v62_85 || status=1; \
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --samples 0 --at vdd=1.98 --at temp=-40 \
+	  --out build/crossings/ss_1v98_m40 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build .pytest_cache

@@ -171,3 +171,49 @@ code 1 read 1.30 on one plateau. The same deck with trtol=1 still rang. Gear int
 Gear with the default trtol agrees with gear at trtol 1 within 0.002 in every B and 0.02% of A at
 zero input, so every bench now runs with method=gear, set once in the [spice] options of
 signoff/kimzo.toml.
+
+Time step and the kit flip-flops
+--------------------------------
+With gear integration and the 0.5 ns maximum step of every bench, a 52-cycle loop at tt and -40 C
+(schematic) still gave three cycles whose code did not follow the previous bits. In each, the
+output of the D0 register (a kit dfrtp) fell from 1.8 V to 0.08 V within one 0.23 ns time step,
+9.8 ns after the rising clock edge, while its clock had been low for 10 ns and its input high for
+60 ns. Nothing else in the norm moved, so the slave latch had been solved into its other state when
+the three comparators strobed. The same deck with a 0.25 ns step gave no code error in 52 cycles,
+and the norm bench gave no wrong period at either step (tt -40 C). This is a numerical flip of the
+latch, not a circuit fault.
+
+Halving the step moves more than the flip-flops. slope at tt -40 C (schematic, gear) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Worst B error
+     - Output at zero input, codes 0 to 3
+     - CPU time
+   * - 0.5 ns
+     - 0.73%
+     - 0.40% to 0.60% of A
+     - 94 s
+   * - 0.25 ns
+     - 1.57%
+     - 0.99% to 1.49% of A
+     - 147 s
+   * - 0.125 ns
+     - 0.72%
+     - 1.00% to 1.49% of A
+     - 221 s
+
+The output at zero input converges at 0.25 ns, and the 0.5 ns step reads it 0.6% to 0.9% of A low.
+At 0.25 ns the positive plateaus still move by up to 1% of A from one period to the next, which is
+why its worst B error is the largest of the three, while at 0.125 ns and 0.5 ns they repeat within
+0.02% of A. In the 52-cycle loop the first held currents after reset differ by 0.44% of A between
+the 0.5 ns and 0.25 ns steps, and the orbits part after about four cycles, as a chaotic map must.
+reltol=1e-4 at 0.5 ns (slope, tt -40 C) did not move the zero-input output toward the small-step
+value (0.44% to 0.64% of A) and took 267 s.
+
+The benches keep the 0.5 ns step, because the loop at 0.25 ns takes about 15 minutes a run and the
+whole run would then exceed its CPU budget. So the figures that depend on the map offset carry an
+uncertainty of about 1% of A from the time step, and the three code errors at tt -40 C stay in
+signoff/pending as a numerical fault of the 0.5 ns step.

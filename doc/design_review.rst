@@ -126,3 +126,79 @@ Second review
      - Steps land in ph1 and early and late in ph2, and each is judged on the next ph1's xo + bo
        against the ph1 before the step.
      - supply_step at the six corner and temperature points.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read again as netlists and benches, with a whole sign-off run, operating
+points of the bias and the memory cell at each corner, and the main job run as a new user would.
+Each finding below names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The mirror's p units, the +A source and the positive seeds reached nodes near 0.6 V through
+       nfet switches with about 0.15 V of drive at ss 1.62 V -40 C, so B read 0.85 to 0.96 there.
+     - high
+     - Each mirror unit's n and p halves meet at one node and only the difference is steered. The
+       +A source and the positive seeds are steered by lvt pfets. Every memory, copy and route
+       switch near 0.6 V has an lvt nfet half.
+     - slope (b_ratio at six points, b_ratio_mismatch), loop (function_corners), and the planted
+       fault steer_dump_route_wrong_phase, which the slope bench catches.
+   * - F2
+     - A 100 mV supply step moved pbias, pcas and ncas for tens of ns, and J with them.
+     - high
+     - FIX_F2
+     - supply_step at six points, which prints the bias-line excursions of each step.
+   * - F3
+     - Charge from the end of ph2 reached the sense node as signal.
+     - high
+     - FIX_F3
+     - comparator (mean offset at tt, ss and ff).
+   * - F4
+     - The preamp had no set current, and the bench ramped one way within 10% of A.
+     - high
+     - FIX_F4
+     - comparator (30 samples at tt, ss and ff, two-way ramp and large-small pattern, order errors
+       fail the run), loop (decisions at six points).
+   * - F5
+     - The kit flip-flops mis-resolved at the 0.5 ns step.
+     - medium
+     - Gear integration for every bench, set once in signoff/kimzo.toml. The step-halving runs of
+       norm, slope and a 52-cycle loop at tt -40 C are recorded in the design notes. The 0.5 ns
+       step stays for CPU time, and the code errors it leaves at tt -40 C stay listed.
+     - Design notes (time step and the kit flip-flops), norm at six points, loop code_timing.
+   * - F6
+     - The slope code moved about 1 ns after the rising edge while cell 2 held.
+     - medium
+     - The code registers take the falling clock edge. The select lines stay outside the matched
+       array in the drawn core.
+     - norm (norm_code at six points), loop (code_timing), the drawn core.
+   * - F7
+     - The settling bench read xo + bo through the mirror and extrapolated beyond the ph2 width.
+     - medium
+     - FIX_F7
+     - settling at ss for both temperatures.
+   * - F8
+     - B was 0.05 to 0.12 low at ff 85 C.
+     - medium
+     - FIX_F8
+     - slope at tt, ss and ff at 85 C.
+   * - F9
+     - A whole run took 222 to 281 CPU-minutes.
+     - medium
+     - FIX_F9
+     - The CPU table of the README, summed from report.json.
+   * - F10
+     - make loop stopped before it printed the streams when a row missed.
+     - medium
+     - make loop prints the figures and the three streams, then exits non-zero and says that a row
+       missed.
+     - make loop on a fresh clone with an empty HOME.
