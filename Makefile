@@ -1,9 +1,11 @@
 PYTHON ?= python3
+# the layout scripts need the klayout module, which $PYTHON_EXE has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop deps decks test signoff check sim plots clean
+.PHONY: all loop deps decks test signoff check sim plots clean layout layout-plot
 
 all: decks test
 
@@ -20,11 +22,21 @@ decks: benches/settling.sp
 benches/settling.sp: benches/settling_gen.py
 	$(PYTHON) benches/settling_gen.py
 
+# core layout, drawn by layout/kimzo_core.py
+layout:
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "make layout: $(LAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/kimzo_core.py build/gds/kimzo_core.gds
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/kimzo_core.gds doc/kimzo_core_layout.png 1000
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
+signoff: decks layout
 	signoff run $(CONFIG)
+	signoff run signoff/kimzo_core.toml
 
 check: deps test signoff
 

@@ -10,8 +10,4 @@ XMTP xin ph2b xo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * cell 2 holds j - x in ph1 and its gate drives the slope mirror
 Xcell2 vdd vss xo g2 ph2 ph2b pbias pcas ncas kimzo_memcell
 Xmirror vdd vss g2 bo dump d0 d0b d1 d1b pbias pcas ncas kimzo_mirror
-
-* wire loads
-Cwxin xin vss 5f
-Cwxo xo vss 5f
 .ends

@@ -32,9 +32,4 @@ XMSN d ph g vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMSP d phb g vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balances the nfet's clock feedthrough
 XMDN g phb g vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size takes back half the channel charge
 XMDP g ph g vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of the pfet half
-
-* wire loads
-Cwd d vss 5f
-Cwg g vss 3f
-Cwm m vss 2f
 .ends

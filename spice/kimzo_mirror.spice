@@ -44,8 +44,4 @@ XMSN3 bo d1 j3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMSP3 bo d1b j3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMDN3 dump d1b j3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bo switch
 XMDP3 dump d1 j3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bo switch
-
-* wire loads
-Cwbo bo vss 8f
-Cwg g vss 6f
 .ends
