@@ -25,7 +25,7 @@ benches/settling.sp: benches/settling_gen.py
 # core layout, drawn by layout/kimzo_core.py
 layout:
 	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "make layout: $(LAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
-	mkdir -p build/gds
+	mkdir -p build/gds && rm -f build/gds/kimzo_core.gds
 	$(LAYOUT_PYTHON) layout/kimzo_core.py build/gds/kimzo_core.gds
 
 layout-plot: layout

@@ -290,10 +290,11 @@ P_SHIFT = 2.0     # lines the p drains up with the n drains
 PITCH = 7.0
 ARRAY_X = 14.0
 SWITCH = dict(lengths=[0.15], regions=[0.8, 0.8])
+WIDE = 1.4       # n switch drain regions, to keep the long pad stubs off the drain straps
 STEER = dict(w=0.42, lengths=[0.15, 0.15], regions=[0.8, 0.8, 0.8])
 BAR = 0.45
 BAR_GAP = 1.0
-G_X = 12.4       # the g stub, shared with the p switch's g column
+G_X = 13.2       # the g stub, shared with the p switch's g column
 
 
 def bars(c, stacks, index, y, contact_x=None):
@@ -379,7 +380,7 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     # order of the channel tracks, bottom to top
     # bias lines at the bottom, g at the top, vss tracks between the groups, all tied at shield_x
     if mirror:
-        rows = ["ncas", "pcas", "vss_bias", "xo", "m2", "vss_mid", ("xin", "j0"), ("ph2", "j1"), ("ph2b", "j2"),
+        rows = ["ncas", "pcas", "vss_bias", "xo", ("xin", "m2"), "vss_mid", "j0", ("ph2", "j1"), ("ph2b", "j2"),
                 ("vss", "j3"), ("g2", "bo"), "dump"]
     else:
         rows = ["ncas", "pcas", "vss_bias", "xin", "m1", "vss_mid", "ph1", "ph1b", "vss", "g1"]
@@ -417,7 +418,7 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     c.box("met1", g_x - 0.45, y0 + 0.05, g_x + 0.45, g_y - 0.45)
 
     # vss tracks over the bias lines and under the g track, tied to the ring below
-    shield_x = ARRAY_X + 0.3
+    shield_x = ARRAY_X + 1.2
     mcon_on_li(c, shield_x, ring_top_n - RING / 2)
     channel.stub("vss", shield_x, ring_top_n - RING / 2)
     channel.reach("vss", 7.0)
@@ -429,15 +430,15 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     # cell switches, n side; the copy switch in block 2
     x = 1.0
     if cell == "2":
-        t = Stack(c, x, yn, 2.0, **SWITCH)
+        t = Stack(c, x, yn, 2.0, lengths=[0.15], regions=[WIDE, WIDE])
         channel.stub("xin", t.columns[0], yn + 1.0)
         channel.stub("xo", t.columns[1], yn + 1.0)
         px, py = t.pad(c, 0, "top")
         channel.stub("ph2", px, py)
-    dn = Stack(c, 3.2, yn, 1.0, contacted=[False, False], **SWITCH)
+    dn = Stack(c, 4.3, yn, 1.0, contacted=[False, False], **SWITCH)
     px, py = dn.pad(c, 0, "top")
     channel.stub(phb, px, py)
-    sn = Stack(c, 5.4, yn, 2.0, contacted=[False, True], **SWITCH)
+    sn = Stack(c, 6.4, yn, 2.0, contacted=[False, True], lengths=[0.15], regions=[0.8, WIDE])
     channel.stub(d, sn.columns[1], yn + 1.0)
     px, py = sn.pad(c, 0, "top")
     channel.stub(ph, px, py)
@@ -500,20 +501,20 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
 
     # cell switches, p side: pads below, everything down to the channel
     if cell == "2":
-        t = Stack(c, 7.6, yp, 2.0, **SWITCH)
+        t = Stack(c, 8.6, yp, 2.0, **SWITCH)
         channel.stub("xin", t.columns[0], yp + 1.0)
         channel.stub("xo", t.columns[1], yp + 1.0)
         px, py = t.pad(c, 0, "bottom")
         channel.stub("ph2b", px, py)
     # the dummy's two g columns are joined in li above it, so its pad stub never crosses the g track
-    dp = Stack(c, 9.8, yp, 0.75, contacted=[False, True], **SWITCH)
+    dp = Stack(c, 10.7, yp, 0.75, contacted=[False, True], **SWITCH)
     for xc in dp.columns:
         c.box("li", xc - 0.085, yp + 0.4, xc + 0.085, yp + 1.2)
     c.box("li", dp.columns[0] - 0.085, yp + 1.03, dp.columns[1] + 0.085, yp + 1.2)
     channel.stub(g, dp.columns[1], yp + 0.375)
     px, py = dp.pad(c, 0, "bottom")
     channel.stub(ph, px, py)
-    sp = Stack(c, 12.0, yp, 1.5, **SWITCH)
+    sp = Stack(c, 12.8, yp, 1.5, **SWITCH)
     channel.stub(g, sp.columns[0], yp + 0.75)
     channel.stub(d, sp.columns[1], yp + 0.75)
     px, py = sp.pad(c, 0, "bottom")
