@@ -172,7 +172,6 @@ def ring(c, kind, x0, y0, x1, y1, metal_sides="lrbt"):
     kind "p" is a p+ tap in the substrate, "n" an n+ tap in nwell.  Sides listed in metal_sides
     carry met1, the others li only, so that met1 can cross them.
     """
-    half = RING / 2
     sides = {
         "b": (x0, y0, x1, y0 + RING), "t": (x0, y1 - RING, x1, y1),
         "l": (x0, y0, x0 + RING, y1), "r": (x1 - RING, y0, x1, y1),
@@ -213,7 +212,7 @@ def ring(c, kind, x0, y0, x1, y1, metal_sides="lrbt"):
 # routing
 
 class Channel:
-    """Horizontal met2 tracks, one per net, with met1 stubs from the rows below and above."""
+    """Horizontal met2 tracks with met1 stubs from the device rows below and above."""
 
     def __init__(self, y_low, rows, pitch=0.7):
         """rows, bottom to top: a net, or a tuple of nets that share a row side by side."""
