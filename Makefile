@@ -1,15 +1,17 @@
 PYTHON ?= python3
+# the layout scripts need the klayout module, which $PYTHON_EXE has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop deps decks test signoff check sim crossings plots clean
+.PHONY: all loop deps decks test signoff check sim crossings plots clean layout layout-plot
 
 all: decks test
 
 # the main job: the whole circuit at the typical corner, with its three bit streams
 # the streams are printed even when a row misses; the exit status then says so
-loop: deps decks
+loop: deps decks layout
 	@status=0; \
 	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27 || status=$$?; \
 	grep -h "^stream" build/signoff/kimzo.sim.loop/spec/loop/*/post.log || status=1; \
@@ -26,20 +28,30 @@ decks: benches/settling.sp
 benches/settling.sp: benches/settling_gen.py
 	$(PYTHON) benches/settling_gen.py
 
+# core layout, drawn by layout/kimzo_core.py
+layout:
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "make layout: $(LAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
+	mkdir -p build/gds && rm -f build/gds/kimzo_core.gds
+	$(LAYOUT_PYTHON) layout/kimzo_core.py build/gds/kimzo_core.gds
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/kimzo_core.gds doc/kimzo_core_layout.png 1000
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
+signoff: decks layout
 	signoff run $(CONFIG)
+	signoff run signoff/kimzo_core.toml
 
 check: deps test signoff
 
-sim: decks
+sim: decks layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # crossings of the ranges, outside CI: fast and hot at 1.62 V, slow and cold at 1.98 V
 CROSSING_BENCHES := loop slope settling supply_step
-crossings: decks
+crossings: decks layout
 	@status=0; \
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --samples 0 --at vdd=1.62 --at temp=85 \
 	  --out build/crossings/ff_1v62_85 || status=1; \
