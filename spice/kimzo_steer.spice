@@ -36,13 +36,23 @@ XMANX xin snk ans vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1
 XMAND dump snkb ans vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump
-* holds the unused outputs near the memory cells' input level, so a route that opens
-* meets no charged node; both steering units dump here in ph2 and cancel
-XMDP1 dp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two p units, 20 ua
+* a diode-connected copy of a memory cell at the cells' own current density, so the dump sits at
+* the cells' input level and moves little with the 1.8 x of unused current it takes; a plain diode
+* swung 90 mV and pushed the held cells' cascodes out of saturation at 85 C
+XMDP1 dp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four p units, 40 ua
 XMDP2 dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDP3 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDP4 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDC1 dump pcas dp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDC2 dump pcas dp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMDD dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, near vgs of a memory device
+XMDC3 dump pcas dp3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDC4 dump pcas dp4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDD1 dm dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ memory unit size, five for 40 ua
+XMDD2 dm dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDD3 dm dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDD4 dm dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDD5 dm dump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDDC dump ncas dm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the five memory cascodes in one
 
 * reset seed
 * quarter-a units chosen by the ties seedp1 (+a/4), seedp2 (+a/2), seedn1 (-a/4), seedn2 (-a/2)
@@ -67,6 +77,7 @@ XMSN2X xin en2 sn2c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0
 Cwxin xin vss 8f
 Cwsense sense vss 5f
 Cwdump dump vss 8f
+Cwdm dm vss 2f
 Cwaps aps vss 2f
 Cwans ans vss 2f
 Cwsrc src vss 2f
