@@ -2,38 +2,45 @@
 from pathlib import Path
 
 PERIOD = 100
+HIGH = 50
 EDGE = 1
 AMPLITUDE = "10u"
-WARMUP = 3
-TRIAL = 5
-CELL1_TRACK_NS = [8, 12, 16, 20, 25, 30, 36]
-CELL2_LOW_NS = [12, 16, 20, 25, 30, 38, 49]
+WARMUP = 2
+READS = 2
+STRETCH = 80
+
+# time from the step to the clock's fall; the longest lands before the track window opens
+CELL1_TRACK_NS = [7, 11, 17, 60]
+CELL2_LOW_NS = [10, 15, 24, 50]
 
 
 def main():
-    clock = [(0, 0)]
+    clock = []
     steps = []
     t = 0
 
-    # cell 1: steps inside ph1, regular clock
-    for cycle in range(WARMUP):
-        clock += [(t, 0), (t + EDGE, 1), (t + 50, 1), (t + 50 + EDGE, 0)]
-        t += PERIOD
-    for track in CELL1_TRACK_NS:
-        steps.append(t + 50 - track)
-        for cycle in range(TRIAL):
-            clock += [(t, 0), (t + EDGE, 1), (t + 50, 1), (t + 50 + EDGE, 0)]
-            t += PERIOD
-    split = t
+    def cycle(high=HIGH, low=PERIOD - HIGH):
+        nonlocal t
+        clock.extend([(t, 0), (t + EDGE, 1), (t + high, 1), (t + high + EDGE, 0)])
+        t += high + low
 
-    # cell 2: steps at the rising edge, then a short clock low
+    for _ in range(WARMUP):
+        cycle()
+
+    # cell 1: the step lands in its track window, and cell 2 gets a long copy
+    for track in CELL1_TRACK_NS:
+        steps.append(t + HIGH - track)
+        cycle(low=STRETCH)
+        for _ in range(READS):
+            cycle()
+
+    # cell 2: cell 1 gets a long track window, then cell 2 copies in a short one
     for low in CELL2_LOW_NS:
         steps.append(t)
-        for cycle in range(TRIAL):
-            low_ns = low if cycle == 0 else 50
-            clock += [(t, 0), (t + EDGE, 1), (t + 50, 1), (t + 50 + EDGE, 0)]
-            t += 50 + low_ns
-    end = t + 60
+        cycle(high=STRETCH, low=low)
+        for _ in range(READS):
+            cycle()
+    end = t + 10
 
     level = -1
     current = [(0, level)]
@@ -42,8 +49,10 @@ def main():
         level = -level
 
     def pwl(points, high):
-        return " ".join(f"{p[0]}n {high if p[1] == 1 else (0 if p[1] == 0 else '-' + high)}" for p in points)
+        return " ".join(f"{p[0]}n {high if p[1] == 1 else (0 if p[1] == 0 else '-' + high)}"
+                        for p in points)
 
+    split = steps[len(CELL1_TRACK_NS)] - 5
     deck = f"""kimzo settling: held current after a full-scale step, against the tracking time of each cell
 * written by benches/settling_gen.py; edit the generator, not this deck
 
@@ -63,16 +72,22 @@ Iin 0 tin PWL({pwl(current, AMPLITUDE)})
 Vd1 d1_src 0 {{vdd}}
 Vd0 d0_src 0 {{vdd}}
 
+* A held current is the difference of two branch currents near 40 uA, and at the default
+* reltol their tolerance reads as 0.5 to 1% of A from one cycle to the next.
+.option reltol=1e-4
+
+.save v(rsk)
 .tran 0.5n {end}n
 
 .control
 run
 .include $ROOT/benches/lib/channel_probe.sp
 let iin = @iin[current]
+let rsk = v(rsk)
 
 set wr_singlescale
 set wr_vecnames
-wrdata settling.dat ph1 ph2 iin ixo ibo vdd
+wrdata settling.dat ph1 ph2 rsk iin ixo ibo vdd
 .endc
 .end
 """

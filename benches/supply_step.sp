@@ -1,10 +1,11 @@
 kimzo supply_step: held current across 100 mV supply steps with 1 ns edges, slope code 3
 
-* each step goes away from the corner's supply and back, inside 1.62 V to 1.98 V
-* steps land in ph1 (cell 2 holds) and early and late in ph2 (cell 1 holds)
+* each step goes away from the corner's supply and back two periods later, inside 1.62 V to 1.98 V
+* the pairs land in ph1 (cell 2 holds) and early and late in ph2 (cell 1 holds)
+* at 1.8 V the early ph2 pair goes down and the others up
 .param dv1 = {vdd > 1.9 ? -0.1 : 0.1}
 .param dv2 = {vdd > 1.7 && vdd < 1.9 ? -0.1 : dv1}
-Vsupply vsupply 0 PWL(0 {vdd} 525n {vdd} 526n {vdd+dv1} 925n {vdd+dv1} 926n {vdd} 1355n {vdd} 1356n {vdd+dv1} 1755n {vdd+dv1} 1756n {vdd} 2192n {vdd} 2193n {vdd+dv1} 2592n {vdd+dv1} 2593n {vdd} 2925n {vdd} 2926n {vdd+dv2} 3325n {vdd+dv2} 3326n {vdd} 3755n {vdd} 3756n {vdd+dv2} 4155n {vdd+dv2} 4156n {vdd} 4592n {vdd} 4593n {vdd+dv2} 4992n {vdd+dv2} 4993n {vdd})
+Vsupply vsupply 0 PWL(0 {vdd} 425n {vdd} 426n {vdd+dv1} 625n {vdd+dv1} 626n {vdd} 855n {vdd} 856n {vdd+dv2} 1055n {vdd+dv2} 1056n {vdd} 1292n {vdd} 1293n {vdd+dv1} 1492n {vdd+dv1} 1493n {vdd})
 Rsupply vsupply vdd 0.5
 Cdecap vdd 0 200p
 
@@ -17,12 +18,27 @@ Rref_wire iref_src iref 100
 .include $ROOT/benches/lib/clock.sp
 .include $ROOT/benches/lib/channel.sp
 
+* bias-line load of the other two channels
+* lumped p units, cascodes and n memory devices of the same gate area, at the channels' current
+* density, so the lines see the whole IP's gates and their channel charge goes to the same rails
+XLp lp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=2 ad=73 as=73 pd=505 ps=505
+XLpc ld pcas lp vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=0.5 ad=73 as=73 pd=505 ps=505
+XLnc ld ncas ln 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46 as=46 pd=321 ps=321
+XLn ln ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=4 ad=46 as=46 pd=321 ps=321
+XLs ls iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=22 l=4 ad=6.4 as=6.4 pd=45 ps=45
+XLsc vdd ncas ls 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.1 as=4.1 pd=29 ps=29
+
 * held input -0.8 a, the largest held current, and code 3 tied to the stepped supply
 Iin 0 tin -8u
 Rd1_tie vdd d1_src 1
 Rd0_tie vdd d0_src 1
 
-.tran 0.5n 5400n
+* A held current is the difference of two branch currents near 40 uA, and at the default
+* reltol their tolerance reads as 0.5 to 1% of A from one cycle to the next.
+.option reltol=1e-4
+
+.save v(pbias) v(pcas) v(ncas)
+.tran 0.5n 1560n
 
 .control
 run
@@ -30,6 +46,9 @@ run
 
 set wr_singlescale
 set wr_vecnames
-wrdata supply_step.dat vdd ph1 ixo ibo
+let pbias = v(pbias)
+let pcas = v(pcas)
+let ncas = v(ncas)
+wrdata supply_step.dat vdd ph1 ixo ibo pbias pcas ncas
 .endc
 .end

@@ -6,7 +6,8 @@ import numpy as np
 from . import cli
 from .waves import END_MARGIN, MeasureError, crossings, read_waves
 
-COLUMNS = ["ph1", "ph2", "iin", "ixo", "ibo", "vdd"]
+COLUMNS = ["ph1", "ph2", "rsk", "iin", "ixo", "ibo", "vdd"]
+OUTPUTS = {"xo": "ixo", "bo": "ibo"}
 LIMIT = 0.5
 EDGE_SLACK = 1e-9
 RESOLUTION = 1e-12
@@ -29,27 +30,40 @@ def steps(waves):
     return [(times[i], levels[i], levels[i + 1], following[i]) for i in range(len(times))]
 
 
-def error_pct(waves, falls, first, step, following, swing):
+def errors(waves, first, step, following, swing):
+    # the first read after the trial against the last read before the next step
+    falls = waves.windows("ph1")[1]
     last = np.flatnonzero(falls < following)
     if first >= len(falls) or not last.size or last[-1] <= first:
         raise MeasureError(
             f"{waves.path}: too few ph1 windows after the step at {step * 1e9:.4g} ns")
     ends = falls[[first, last[-1]]] - END_MARGIN
-    out = waves.at("ixo", ends) + waves.at("ibo", ends)
-    return 100 * abs(out[0] - out[1]) / (0.5 * swing)
+    found = {}
+    for output, column in OUTPUTS.items():
+        out = waves.at(column, ends)
+        found[output] = 100 * abs(out[0] - out[1]) / (0.5 * swing)
+    return found
 
 
 def cell1_trials(waves):
+    track_rises, track_falls = waves.windows("rsk")
     rises, falls = waves.windows("ph1")
     trials = []
     for step, before, after, following in steps(waves):
-        inside = np.flatnonzero((rises < step) & (step < falls))
-        if not inside.size:
+        later = np.flatnonzero(track_falls > step)
+        if not later.size:
+            raise MeasureError(f"{waves.path}: no track window after the step at {step * 1e9:.4g} ns")
+        window = later[0]
+        start, end = track_rises[window], track_falls[window]
+        inside = (rises <= start) & (falls >= end - EDGE_SLACK)
+        if not inside.any():
             raise MeasureError(
-                f"{waves.path}: step at {step * 1e9:.4g} ns does not land inside ph1")
-        window = inside[0]
-        error = error_pct(waves, falls, window + 1, step, following, abs(after - before))
-        trials.append((falls[window] - step, error))
+                f"{waves.path}: the track window after the step at {step * 1e9:.4g} ns "
+                "does not lie in ph1")
+        first = np.flatnonzero(rises > end)
+        first = first[0] if first.size else len(rises)
+        track = end - max(step, start)
+        trials.append((track, errors(waves, first, step, following, abs(after - before))))
     return trials
 
 
@@ -71,39 +85,39 @@ def cell2_trials(waves):
 
         first = np.flatnonzero(rises > hold_falls[hold])
         first = first[0] if first.size else len(falls)
-        error = error_pct(waves, falls, first, step, following, abs(after - before))
-        trials.append((hold_falls[hold] - hold_rises[hold], error))
+        track = hold_falls[hold] - hold_rises[hold]
+        trials.append((track, errors(waves, first, step, following, abs(after - before))))
     return trials
 
 
-def settle_time(trials):
+def settle_time(trials, label="cell"):
     if not trials:
         raise MeasureError("no steps found")
-    trials = sorted((round(time / RESOLUTION) * RESOLUTION, error) for time, error in trials)
-    missed = [i for i, (_, error) in enumerate(trials) if error > LIMIT]
+
+    # worst error at each trial length
+    worst = {}
+    for time, error in trials:
+        key = round(time / RESOLUTION)
+        worst[key] = max(error, worst.get(key, 0.0))
+    lengths = sorted(worst)
+    missed = [i for i, key in enumerate(lengths) if worst[key] > LIMIT]
     if not missed:
-        return trials[0][0]
+        return lengths[0] * RESOLUTION
+    if missed[-1] == len(lengths) - 1:
+        raise MeasureError(
+            f"{label} is {worst[lengths[-1]]:.3g}% of A from its settled value after its "
+            f"longest window, {lengths[-1] * RESOLUTION * 1e9:.4g} ns")
 
-    if missed[-1] + 1 < len(trials):
-        (short, high), (long, low) = trials[missed[-1]], trials[missed[-1] + 1]
-    else:
-        # worst error at each of the two longest trial lengths
-        worst = {}
-        for time, error in trials:
-            worst[time] = max(error, worst.get(time, 0.0))
-        if len(worst) < 2:
-            raise MeasureError("one trial length cannot be extrapolated")
-        (short, high), (long, low) = sorted(worst.items())[-2:]
-        if low >= high:
-            raise MeasureError("error does not decrease at the longest trials")
-
-    slope = (math.log(max(low, FLOOR)) - math.log(high)) / (long - short)
-    return short + (math.log(LIMIT) - math.log(high)) / slope
+    # log-linear between the last miss and the next length, both inside the tried windows
+    short, long = lengths[missed[-1]], lengths[missed[-1] + 1]
+    high, low = worst[short], max(worst[long], FLOOR)
+    slope = (math.log(low) - math.log(high)) / ((long - short) * RESOLUTION)
+    return short * RESOLUTION + (math.log(LIMIT) - math.log(high)) / slope
 
 
-def longest_error(trials):
+def longest_error(trials, output):
     longest = max(round(time / RESOLUTION) for time, _ in trials)
-    return max(error for time, error in trials if round(time / RESOLUTION) == longest)
+    return max(error[output] for time, error in trials if round(time / RESOLUTION) == longest)
 
 
 def main():
@@ -112,6 +126,8 @@ def main():
     parser.add_argument("--cell2", help="cell 2 trials in a file of their own")
     parser.add_argument("--split", type=float,
                         help="one file: cell 1 trials before this time, cell 2 trials after it")
+    parser.add_argument("--trials", type=cli.count, required=True,
+                        help="steps the bench makes for each cell")
     parser.add_argument("file", nargs="?")
     args = parser.parse_args()
 
@@ -127,17 +143,26 @@ def main():
         cell1 = read_waves(args.cell1, COLUMNS)
         cell2 = read_waves(args.cell2, COLUMNS)
 
-    first = cell1_trials(cell1)
-    second = cell2_trials(cell2)
-    settle1, settle2 = settle_time(first), settle_time(second)
-    cli.report({
-        "settle_ns": 1e9 * max(settle1, settle2),
-        "settle1_ns": 1e9 * settle1,
-        "settle2_ns": 1e9 * settle2,
-        "err1_max_pct": longest_error(first),
-        "err2_max_pct": longest_error(second),
-    })
-
+    figures = {}
+    errors_found = {}
+    failures = []
+    for cell, trials in ((1, cell1_trials(cell1)), (2, cell2_trials(cell2))):
+        if len(trials) != args.trials:
+            raise MeasureError(
+                f"cell {cell}: {len(trials)} steps where the bench makes {args.trials}")
+        figures[f"window{cell}_ns"] = 1e9 * max(time for time, _ in trials)
+        for output in OUTPUTS:
+            pairs = [(time, error[output]) for time, error in trials]
+            try:
+                figures[f"settle{cell}_{output}_ns"] = 1e9 * settle_time(
+                    pairs, f"cell {cell} {output}")
+            except MeasureError as error:
+                failures.append(str(error))
+            errors_found[f"err{cell}_{output}_pct"] = longest_error(trials, output)
+    if failures:
+        raise MeasureError("; ".join(failures))
+    times = [value for name, value in figures.items() if name.startswith("settle")]
+    cli.report({"settle_ns": max(times), **figures, **errors_found})
 
 if __name__ == "__main__":
     cli.run("settling", main)

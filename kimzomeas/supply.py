@@ -4,10 +4,14 @@ import numpy as np
 from . import cli
 from .waves import MeasureError, crossings, read_waves
 
-COLUMNS = ["vdd", "ph1", "ixo", "ibo"]
+COLUMNS = ["vdd", "ph1", "ixo", "ibo", "pbias", "pcas", "ncas"]
 STEP = 0.05
 MIN_PLATEAU = 5e-9
 SETTLE = 3e-9
+EDGE = 1e-9
+
+# lines referred to vdd are read against it
+LINES = {"pbias": True, "pcas": True, "ncas": False}
 
 
 def plateaus(waves):
@@ -46,6 +50,25 @@ def supply_steps(waves):
     return found
 
 
+def period(waves):
+    rises = waves.windows("ph1")[0]
+    if len(rises) < 3:
+        raise MeasureError(f"{waves.path}: too few ph1 windows to find the clock period")
+    return float(np.median(np.diff(rises)))
+
+
+def excursion(waves, name, step, read, clock):
+    # each sample is read against the same clock phase before the step, so the clock's own
+    # kicks cancel
+    inside = (waves.time > step + SETTLE) & (waves.time < read)
+    times = np.concatenate(([step + SETTLE], waves.time[inside], [read]))
+    earlier = times - clock * (np.floor((times - step + EDGE) / clock) + 1)
+    line = waves.at(name, times) - waves.at(name, earlier)
+    if LINES[name]:
+        line -= waves.at("vdd", times) - waves.at("vdd", earlier)
+    return line[np.argmax(np.abs(line))]
+
+
 def measure(waves, a):
     if a <= 0:
         raise MeasureError("A must be positive")
@@ -53,8 +76,10 @@ def measure(waves, a):
     if not found:
         raise MeasureError(f"{waves.path}: no supply step found")
     ends = waves.ends("ph1")
+    clock = period(waves)
 
     shifts = []
+    lines = {name: [] for name in LINES}
     for step in found:
         before = ends[ends < step]
         after = ends[ends >= step + SETTLE]
@@ -64,10 +89,16 @@ def measure(waves, a):
         times = [before[-1], after[0]]
         out = waves.at("ixo", times) + waves.at("ibo", times)
         shifts.append(100 * abs(out[1] - out[0]) / a)
+        for name in LINES:
+            lines[name].append(1e3 * excursion(waves, name, step, after[0], clock))
 
     figures = {"hold_shift_pct": max(shifts), "steps": len(shifts)}
+    for name, values in lines.items():
+        figures[f"{name}_mv"] = max(np.abs(values))
     for k, shift in enumerate(shifts, 1):
         figures[f"shift_{k}_pct"] = shift
+        for name, values in lines.items():
+            figures[f"{name}_{k}_mv"] = values[k - 1]
     return figures
 
 

@@ -5,9 +5,19 @@ A = 1e-5
 PERIOD = 1e-7
 CYCLES = 24
 STEPS = [(5, 20e-9, 1.9), (11, 20e-9, 1.8), (17, 45.5e-9, 1.7)]
+LAG_TAU = 10e-9
+KICK_TAU = 2e-9
 
 
-def write_supply(bench, name, shifts, steps=STEPS, initial=1.8):
+def after_steps(grid, times, sizes, tau):
+    response = np.zeros_like(grid)
+    for at, size in zip(times, sizes):
+        later = grid >= at
+        response[later] += size * np.exp(-(grid[later] - at) / tau)
+    return response
+
+
+def write_supply(bench, name, shifts, steps=STEPS, initial=1.8, lags=(0.01, 0.05, 0.2)):
     starts = PERIOD * (1 + np.arange(CYCLES))
     stop = starts[-1] + 2 * PERIOD
     times = [starts[cycle] + offset for cycle, offset, _ in steps]
@@ -20,7 +30,8 @@ def write_supply(bench, name, shifts, steps=STEPS, initial=1.8):
     for at, (_, _, new) in zip(times, steps):
         points += [(at - 0.5e-9, level(at - 1e-9)), (at + 0.5e-9, new)]
     for s in starts:
-        points += [(s + 1.5e-9, level(s)), (s + 2e-9, level(s) - 0.01), (s + 2.5e-9, level(s))]
+        points += [(s + 1.5e-9, level(s + 1.5e-9)), (s + 2e-9, level(s + 2e-9) - 0.01),
+                   (s + 2.5e-9, level(s + 2.5e-9))]
     vdd = tuple(np.array(sorted(points)).T)
 
     # held output shifts from the first ph1 ending 3 ns after each step
@@ -31,14 +42,31 @@ def write_supply(bench, name, shifts, steps=STEPS, initial=1.8):
         skipped = np.flatnonzero((ends > at) & (ends < at + 3e-9))
         values[skipped] += 0.05 * A
 
+    # bias lines: a lag behind each supply step, and on ncas a kick at every clock edge as well
+    sizes = np.diff([initial] + [new for _, _, new in steps])
+    pbias_lag, pcas_lag, ncas_bump = lags
+
+    def kicks(grid):
+        return after_steps(grid, starts + 2e-9, np.full(CYCLES, 0.02), KICK_TAU)
+
     clock = bench.clock([(s + 2e-9, s + 49e-9) for s in starts], stop, 1.0)
     signals = {
         "vdd": vdd,
         "ph1": lambda grid, columns: np.interp(grid, *clock) * columns["vdd"],
         "ixo": bench.held(starts, 0.8 * values, 6e-9, 50e-9, stop),
         "ibo": bench.held(starts, 0.2 * values, 6e-9, 50e-9, stop),
+        "pbias": lambda grid, columns: columns["vdd"] - 0.8
+        - after_steps(grid, times, pbias_lag * sizes, LAG_TAU),
+        "pcas": lambda grid, columns: columns["vdd"] - 1.0
+        - after_steps(grid, times, pcas_lag * sizes, LAG_TAU),
+        "ncas": lambda grid, columns: 0.9 + kicks(grid)
+        + after_steps(grid, times, ncas_bump * sizes, LAG_TAU),
     }
-    return bench.write(name, signals, clock[0])
+    return bench.write(name, signals, np.concatenate((clock[0], np.arange(0, stop, 0.25e-9))))
+
+
+def lag_mv(size, share):
+    return -1e3 * share * size * np.exp(-3e-9 / LAG_TAU)
 
 
 @pytest.mark.parametrize("shifts", [(0.3, -0.5, 0.8), (0.8, -0.5, 0.3), (0.3, -0.8, 0.5)])
@@ -49,6 +77,26 @@ def test_worst_step(bench, shifts):
     assert result["hold_shift_pct"] == pytest.approx(0.8, rel=1e-6)
     for k, shift in enumerate(shifts, 1):
         assert result[f"shift_{k}_pct"] == pytest.approx(abs(shift), rel=1e-6)
+
+
+def test_bias_lines(bench):
+    result = bench.run("supply", write_supply(bench, "steps.txt", (0.3, -0.5, 0.8)))
+    assert result.returncode == 0, result.stderr
+    sizes = [0.1, -0.1, -0.1]
+    for k, size in enumerate(sizes, 1):
+        assert result[f"pbias_{k}_mv"] == pytest.approx(lag_mv(size, 0.01), rel=1e-2)
+        assert result[f"pcas_{k}_mv"] == pytest.approx(lag_mv(size, 0.05), rel=1e-2)
+        assert result[f"ncas_{k}_mv"] == pytest.approx(-lag_mv(size, 0.2), rel=1e-2)
+    assert result["pbias_mv"] == pytest.approx(abs(lag_mv(0.1, 0.01)), rel=1e-2)
+    assert result["ncas_mv"] == pytest.approx(abs(lag_mv(0.1, 0.2)), rel=1e-2)
+
+
+@pytest.mark.parametrize("lags, worst", [((0.01, 0.05, 0.2), "ncas"), ((0.2, 0.05, 0.01), "pbias")])
+def test_worst_line(bench, lags, worst):
+    result = bench.run("supply", write_supply(bench, "steps.txt", (0.3, -0.5, 0.8), lags=lags))
+    assert result.returncode == 0, result.stderr
+    assert result[f"{worst}_mv"] == pytest.approx(abs(lag_mv(0.1, 0.2)), rel=1e-2)
+    assert result["pcas_mv"] == pytest.approx(abs(lag_mv(0.1, 0.05)), rel=1e-2)
 
 
 def test_a_scales(bench):
@@ -72,5 +120,7 @@ def test_bad_inputs(bench):
     assert result.failed and "missing column ph1" in result.stderr
     result = bench.run("supply", bench.rename(path, {"ph1": "vdd", "vdd": "ph1"}))
     assert result.failed
+    result = bench.run("supply", bench.rename(path, {"pcas": "pcascode"}))
+    assert result.failed and "missing column pcas" in result.stderr
     result = bench.run("supply", bench.replace_field(path, 40, 1, "-nan", "nan.txt"))
     assert result.failed and "vdd is -nan" in result.stderr
