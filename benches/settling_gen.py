@@ -10,8 +10,9 @@ READS = 2
 STRETCH = 80
 
 # time from the step to the clock's fall; the longest lands before the track window opens
-CELL1_TRACK_NS = [7, 11, 17, 60]
-CELL2_LOW_NS = [10, 15, 24, 50]
+# each length is tried once in each direction, since the two differ by tenths of a percent
+CELL1_TRACK_NS = [8, 8, 60, 60]
+CELL2_LOW_NS = [16, 16, 50, 50]
 
 
 def main():

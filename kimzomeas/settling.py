@@ -10,7 +10,7 @@ COLUMNS = ["ph1", "ph2", "rsk", "iin", "ixo", "ibo", "vdd"]
 OUTPUTS = {"xo": "ixo", "bo": "ibo"}
 LIMIT = 0.5
 EDGE_SLACK = 1e-9
-RESOLUTION = 1e-12
+SAME_LENGTH = 0.5e-9
 FLOOR = 1e-12
 
 
@@ -90,34 +90,38 @@ def cell2_trials(waves):
     return trials
 
 
+def lengths(trials):
+    # trials of one nominal length differ by the clock's edge jitter, so nearby ones are one
+    # length, taken at its shortest
+    groups = []
+    for time, error in sorted(trials):
+        if groups and time - groups[-1][0] < SAME_LENGTH:
+            groups[-1][1] = max(groups[-1][1], error)
+        else:
+            groups.append([time, error])
+    return groups
+
+
 def settle_time(trials, label="cell"):
     if not trials:
         raise MeasureError("no steps found")
-
-    # worst error at each trial length
-    worst = {}
-    for time, error in trials:
-        key = round(time / RESOLUTION)
-        worst[key] = max(error, worst.get(key, 0.0))
-    lengths = sorted(worst)
-    missed = [i for i, key in enumerate(lengths) if worst[key] > LIMIT]
+    worst = lengths(trials)
+    missed = [i for i, (_, error) in enumerate(worst) if error > LIMIT]
     if not missed:
-        return lengths[0] * RESOLUTION
-    if missed[-1] == len(lengths) - 1:
+        return worst[0][0]
+    if missed[-1] == len(worst) - 1:
         raise MeasureError(
-            f"{label} is {worst[lengths[-1]]:.3g}% of A from its settled value after its "
-            f"longest window, {lengths[-1] * RESOLUTION * 1e9:.4g} ns")
+            f"{label} is {worst[-1][1]:.3g}% of A from its settled value after its "
+            f"longest window, {worst[-1][0] * 1e9:.4g} ns")
 
     # log-linear between the last miss and the next length, both inside the tried windows
-    short, long = lengths[missed[-1]], lengths[missed[-1] + 1]
-    high, low = worst[short], max(worst[long], FLOOR)
-    slope = (math.log(low) - math.log(high)) / ((long - short) * RESOLUTION)
-    return short * RESOLUTION + (math.log(LIMIT) - math.log(high)) / slope
+    (short, high), (long, low) = worst[missed[-1]], worst[missed[-1] + 1]
+    slope = (math.log(max(low, FLOOR)) - math.log(high)) / (long - short)
+    return short + (math.log(LIMIT) - math.log(high)) / slope
 
 
 def longest_error(trials, output):
-    longest = max(round(time / RESOLUTION) for time, _ in trials)
-    return max(error[output] for time, error in trials if round(time / RESOLUTION) == longest)
+    return lengths([(time, error[output]) for time, error in trials])[-1][1]
 
 
 def main():
@@ -150,7 +154,7 @@ def main():
         if len(trials) != args.trials:
             raise MeasureError(
                 f"cell {cell}: {len(trials)} steps where the bench makes {args.trials}")
-        figures[f"window{cell}_ns"] = 1e9 * max(time for time, _ in trials)
+        figures[f"window{cell}_ns"] = 1e9 * lengths([(time, 0.0) for time, _ in trials])[-1][0]
         for output in OUTPUTS:
             pairs = [(time, error[output]) for time, error in trials]
             try:

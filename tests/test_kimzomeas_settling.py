@@ -168,6 +168,16 @@ def test_settle_time_rules():
     assert settle_time(tied) / ns == pytest.approx(20 + 10 * math.log(0.5) / math.log(0.25))
     assert settle_time(tied[::-1]) / ns == pytest.approx(20 + 10 * math.log(0.5) / math.log(0.25))
 
+    # trials a few picoseconds apart are one length, at its shortest, in either order
+    jittered = [(10 * ns, 4.0), (20.01 * ns, 0.4), (19.99 * ns, 1.0), (30 * ns, 0.25)]
+    expected = 19.99 + 10.01 * math.log(0.5) / math.log(0.25)
+    assert settle_time(jittered) / ns == pytest.approx(expected)
+    assert settle_time(jittered[::-1]) / ns == pytest.approx(expected)
+    for trials in ([(10 * ns, 0.2), (30.01 * ns, 0.3), (29.99 * ns, 0.6)],
+                   [(10 * ns, 0.2), (29.99 * ns, 0.3), (30.01 * ns, 0.6)]):
+        with pytest.raises(MeasureError, match="0.6% of A .* longest window, 29.99 ns"):
+            settle_time(trials)
+
     # no figure beyond the longest window
     for trials in ([(10 * ns, 8.0), (20 * ns, 2.0), (20 * ns, 1.0)],
                    [(10 * ns, 2.0)], [(10 * ns, 1.0), (20 * ns, 2.0)],
