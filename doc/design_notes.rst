@@ -217,3 +217,92 @@ The benches keep the 0.5 ns step, because the loop at 0.25 ns takes about 15 min
 whole run would then exceed its CPU budget. So the figures that depend on the map offset carry an
 uncertainty of about 1% of A from the time step, and the three code errors at tt -40 C stay in
 signoff/pending as a numerical fault of the 0.5 ns step.
+
+The hot loss of B
+-----------------
+At 85 C every B read low: 2.67% at tt, 4.26% at ss and 3.35% at ff (slope, schematic, gear). The
+mirror's ratio was right (bo over xo within 0.05% of B - 1), so the loss was in the held xo. Device
+probes in a copy of the ss 85 C deck showed two paths:
+
+1. The dump swung 90 mV with the 1.8 X of unused current it takes (xo and bo in reset, the
+   unselected mirror units), so a held cell whose drain went to the dump left its cascode's
+   saturation: with xo at 554 mV the n cascode of cell 2 had 91 mV across it.
+2. The bias lines moved with the signal-dependent switching and took tens of ns to recover, so J
+   in ph2 differed from J in ph1 by up to 0.09 uA. Ideal 20 pF decoupling of every line in a copy
+   of the deck moved the positive reading from 5.71 uA to 5.92 uA for a 6 uA input.
+
+Attempts, each on slope at the hot points:
+
+1. A plain dump diode of half width (lvt w=4 l=2): negative inputs were right (-5.995 uA for
+   -6 uA at ss 85 C) but positive ones fell to 5.61 uA, because the dump then rose to 922 mV and the
+   p cascode of cell 2 ran out of room. Taken out.
+2. Three memory-size diode units at 30 uA: 5.63 uA and -6.01 uA at ss 85 C, with the dump still
+   swinging 220 mV. Taken out. Wider route switches (lvt w=4) and L = 1 cascodes in the memory
+   cells were tried on the same deck and moved the positive reading by less than 0.03 uA.
+3. The dump made a diode-connected copy of a memory cell (five memory units with their cascode,
+   fed by four 10 uA p units), so it sits at the cells' input level with the cells' own
+   impedance: the worst B error at 85 C became 1.34% at tt, 4.67% at ss and 0.84% at ff
+   (schematic). With the bias lines decoupled as well (next note) and the core extracted it is
+   1.58% at tt, 2.71% at ss and 1.63% at ff. This is the present design.
+
+The bias lines under a supply step
+----------------------------------
+pbias carried about 4.4 pF of p gates and recovered through one 10 uA diode, so a 100 mV step left
+it 0.7 to 1.5 mV behind vdd for tens of ns. kimzo_bias now decouples pbias with about 16 pF of
+lvt pfet gates to vdd, pcas with 1.6 pF to vdd and ncas and nbias with 1.6 pF each to vss, and the
+wiring of pbias and pcas is taken as shielded by vdd. The supply_step bench prints the excursion of
+each line for each step: pbias now stays within 0.04 to 0.14 mV of vdd (schematic, every corner).
+The row is still missed, because the held gates themselves couple to vdd. In hold the nfet dummy
+of each switch is on with its gate at phb, which is vdd, and the switch's pfet half puts p+
+junctions in an n-well at vdd on the held gate. In a copy of the tt deck, removing those
+junctions lowered the g2 step from 0.36 mV to 0.26 mV per 100 mV, and removing the nfet dummy
+lowered it to 0.20 mV. The old pbias lag had pushed J the same way and partly hidden this path.
+Adding 60 to 80 fF from pbias to vss on purpose, so that J rises with vdd, gave 0.70% to 0.90% at
+tt but 1.96% to 2.64% at ss -40 C, because cell 1 needs more than cell 2 and one line serves both.
+It was not kept. supply_step at tt 27 C on the extracted core reads 5.09% of A.
+
+With 16 pF on pbias the lines need about 3 us after iref starts before they are within 3 uV
+(ss -40 C, bias alone with the channels' gates), so rst_n must stay low for at least 3 us after
+power-up. The benches start from an operating point and do not show this.
+
+Settling has a floor of about 0.5% of A
+---------------------------------------
+The settling bench now times one cell at a time and reads xo and bo apart. Cell 1 is stepped
+inside ph1 and then copied into cell 2 for 80 ns, and cell 2 is given each ph2 width after an 80 ns
+ph1, with every length tried in both step directions. No figure is extrapolated beyond the longest
+window a trial had, and a cell that misses its limit there fails the run. At ss -40 C (extracted
+core) cell 1's xo is 0.54% of A and cell 2's xo 0.69% of A from their settled values after their
+longest windows (38 ns and 46 ns), so the bench gives no figure. The first read after a full-scale
+step is 0.3% to 0.9% of A from the later reads at every tracking length, so this is a history
+effect in the cells rather than a slow time constant: at ss -40 C cell 1's held gate starts
+0.29 mV apart between the first and later copies of the same input and drifts about 0.1 mV in
+hold as xin swings. The same floor was 1.3% to 1.9% of A with the undecoupled bias lines.
+
+Drawing the core
+----------------
+layout/kimzo_core.py draws kimzo_core (6,753 um2). Cell 2 and the mirror share a lower block and
+cell 1 has the upper one. Each block has an n row in a p+ tap ring, a channel of met2 tracks, and a
+p row in an n-well with an n+ tap ring. Cell 2's five memory units and the mirror's four n units
+share one row in the order C1 M2 C2 M0 C3 M1 C4 M3 C5 between dummies, with alternate slots
+mirrored so that drains face drains, and the p units follow the same order. g2 is a poly bar under
+a vss met1 plate, and its track has a vss track above it. The select lines run only beside the
+mirror's steering switches and on met3 at the right, never over the matched array. Failures met:
+
+1. Gate poly stopped 0.15 um past the diffusion while its contact pad sat 0.25 um out, so no gate
+   was connected. The poly now runs to the pad.
+2. The p dummies' middle node had no metal, so LVS counted eight extra pfets. Every dummy node now
+   has metal and every terminal of a dummy is tied to a rail, so LVS drops them.
+3. DRC found overlapping contacts at the ring corners, a 0.05 um met1 gap between the shield plate
+   and the ring, and two overlapping vias. The coordinates were mended.
+4. The first track order coupled g2 to ph2 (2.0 fF), pcas to j0 over 80 um (5.1 fF) and xo to j0
+   (3.4 fF, 4.25% B error, extracted, tt). Bias lines now run at the bottom under a vss track, a
+   vss track separates the memory nodes from the j lines, and g runs at the top over a vss track
+   (1.15%).
+5. The contact stub of a p dummy's gate (ph2) crossed the g2 track. Its two g2 columns are now
+   joined in li above the device (0.43%).
+
+slope at tt on the extracted core (gear) gives 1.60% at 27 C, 0.91% at -40 C and 1.58% at 85 C,
+against 1.02% at 27 C on the schematic without wire loads. The output at zero input is 0.06% to
+0.08% of A at 27 C but 2.3% to 3.4% of A at -40 C, against 0.40% to 0.60% on the schematic.
+Extraction finds no coupling from g2 to d0, d0b, d1, d1b, bo or dump. The largest couplings of g2
+are to xo (0.74 fF), ph2b (0.56 fF) and ph2 (0.43 fF), and xo couples 1.27 fF to ph2b.
