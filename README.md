@@ -29,13 +29,13 @@ the orbit, and that noise has not been estimated yet.
 
 | Block | File | Contents |
 |---|---|---|
-| kimzo_bias | spice/kimzo_bias.spice | Cascode bias lines from the 10 µA reference, which enters on nbias |
+| kimzo_bias | spice/kimzo_bias.spice | Cascode bias lines from the 10 µA reference, which enters on nbias, each decoupled to its own rail (about 16 pF on pbias) |
 | kimzo_memcell | spice/kimzo_memcell.spice | Second-generation switched-current cell, five nfet_01v8_lvt units at J = 40 µA, cascodes, transmission gate with half-size dummies |
-| kimzo_mirror | spice/kimzo_mirror.spice | 1 + D0 + 2·D1 units on cell 2's held gate, with matched p units that cancel (B − 1)·J |
-| kimzo_core | spice/kimzo_core.spice | Cell 1, the copy switch, cell 2 and the slope mirror |
-| kimzo_steer | spice/kimzo_steer.spice | Routes of xo and bo, the ±A steering, the dump and the reset seeds |
+| kimzo_mirror | spice/kimzo_mirror.spice | 1 + D0 + 2·D1 units on cell 2's held gate, each with a matched p unit that cancels its share of J at a common node, so only X/5 a unit is steered to bo or the dump |
+| kimzo_core | spice/kimzo_core.spice, layout/kimzo_core.py | Cell 1, the copy switch, cell 2 and the slope mirror; the drawn block, simulated extracted |
+| kimzo_steer | spice/kimzo_steer.spice | Routes of xo and bo, the ±A steering (the +A source steered by pfets), the dump (a diode-connected copy of a memory cell) and the reset seeds |
 | kimzo_comp | spice/kimzo_comp.spice | Current comparator: clamped sense node reset to a replica level, preamp, second stage, decision register |
-| kimzo_norm | spice/kimzo_norm.spice | Kit cells: maj3, xor3, two dfrtp code registers, mux2 test force |
+| kimzo_norm | spice/kimzo_norm.spice | Kit cells: maj3, xor3, two dfrtp code registers on the falling clock edge, mux2 test force |
 | kimzo_clkgen | spice/kimzo_clkgen.spice | Kit cells and bias-starved MIM delays: non-overlapping ph1 and ph2, the sense window, reset synchronizer |
 | kimzo_channel, kimzo_top | spice/ | Wiring only |
 
@@ -46,7 +46,7 @@ the orbit, and that noise has not been estimated yet.
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | iref | input | 10 µA reference current into the IP |
 | clk | input | 10 MHz clock, 50% duty |
-| rst_n | input | Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0 |
+| rst_n | input | Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it low for at least 3 µs after iref starts, while the decoupled bias lines settle |
 | d_force_en, d_force1, d_force0 | input | Test: forces the slope code |
 | dout1, dout2, dout3 | output | Bit streams, valid about 15 ns after the rising edge of clk |
 
@@ -57,7 +57,8 @@ The period is 100 ns. ph1 is clk high and ph2 is clk low, with non-overlap gaps 
 cell 2's held current reaches the comparator through the gap, and closes 4.4 ns (ff) to 8 ns (ss)
 into ph1. The comparator strobes 1.4 ns later. In the rest of ph1 (trk, at least 37 ns) xo, bo and
 the steering current −A·s(n) flow into xin, and cell 1 tracks X(n + 1). The slope code registers
-sample the bits on the rising clock edge, so D(n + 1) is a function of dout(n). A consumer samples
+take the normalizer of the bits on the falling clock edge, about 35 ns after dout settled, so a new
+code reaches the mirrors while cell 2 tracks and bo dumps, and D(n + 1) is a function of dout(n). A consumer samples
 dout on the rising edge of clk.
 
 ## Results
