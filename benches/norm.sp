@@ -70,6 +70,21 @@ foreach code 0 0 0 3 0 1 0 2 1 3 2 3 0 3 1 2 2 1
   let period = period + 1
 end
 
+* the code must hold from before the rising edge to the end of ph1, while cell 2 holds
+* periods 3 to 11 run unforced after reset
+let ph1_changes = 0
+let period = 3
+while period lt 11.5
+  let before = 5e-9 + period * 100e-9
+  let after = 55e-9 + period * 100e-9
+  meas tran early1 find v(d1) at=$&before
+  meas tran late1 find v(d1) at=$&after
+  meas tran early0 find v(d0) at=$&before
+  meas tran late0 find v(d0) at=$&after
+  let ph1_changes = ph1_changes + (((early1 gt half) ne (late1 gt half)) or ((early0 gt half) ne (late0 gt half)))
+  let period = period + 1
+end
+
 * register and force paths into d1
 meas tran clk_to_d trig v(clk) val=$&half fall=1 td=200n targ v(d1) val=$&half rise=1 td=200n
 meas tran force_to_d trig v(d_force1) val=$&half rise=1 td=1300n targ v(d1) val=$&half rise=1 td=1300n
@@ -81,6 +96,7 @@ let supply_ua = -supply_current * 1e6
 
 echo "errors = $&errors"
 echo "reset_errors = $&reset_errors"
+echo "ph1_changes = $&ph1_changes"
 echo "clk_to_d_ns = $&clk_to_d_ns"
 echo "force_to_d_ns = $&force_to_d_ns"
 echo "supply_ua = $&supply_ua"

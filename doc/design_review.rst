@@ -155,7 +155,10 @@ Each finding below names the run that now covers it.
    * - F2
      - A 100 mV supply step moved pbias, pcas and ncas for tens of ns, and J with them.
      - high
-     - FIX_F2
+     - pbias is decoupled with about 16 pF of lvt pfet gates to vdd, pcas to vdd and ncas and nbias
+       to vss with 1.6 pF each, and pbias stays within 0.14 mV of vdd. The row is still missed,
+       because the held gates couple to vdd through the switches' pfet junctions and the nfet
+       dummy, which is on with its gate at vdd in hold (design notes).
      - supply_step at six points, which prints the bias-line excursions of each step.
    * - F3
      - Charge from the end of ph2 reached the sense node as signal.
@@ -184,12 +187,16 @@ Each finding below names the run that now covers it.
    * - F7
      - The settling bench read xo + bo through the mirror and extrapolated beyond the ph2 width.
      - medium
-     - FIX_F7
+     - The bench times one cell at a time, reads xo and bo apart, tries each length in both step
+       directions and fails the run when the longest window misses. A history floor of about 0.5%
+       of A keeps the row open (design notes).
      - settling at ss for both temperatures.
    * - F8
      - B was 0.05 to 0.12 low at ff 85 C.
      - medium
-     - FIX_F8
+     - The dump is a diode-connected copy of a memory cell, so a held cell's drain stays at the
+       cells' level and its cascodes stay saturated, and the decoupled bias lines no longer move
+       with the switching. Three attempts are recorded in the design notes.
      - slope at tt, ss and ff at 85 C.
    * - F9
      - A whole run took 222 to 281 CPU-minutes.
