@@ -306,3 +306,12 @@ against 1.02% at 27 C on the schematic without wire loads. The output at zero in
 0.08% of A at 27 C but 2.3% to 3.4% of A at -40 C, against 0.40% to 0.60% on the schematic.
 Extraction finds no coupling from g2 to d0, d0b, d1, d1b, bo or dump. The largest couplings of g2
 are to xo (0.74 fF), ph2b (0.56 fF) and ph2 (0.43 fF), and xo couples 1.27 fF to ph2b.
+
+Planted fault of the repairs
+----------------------------
+The first planted fault put the nfet half of the xo dump route on the track line trk instead of
+rsk. slope caught it at every point (B error 83% to 94%), but the fault reruns b_ratio at six points,
+about 20 CPU-minutes on the extracted core. The fault now kept moves one code register back to the
+rising clock edge, a slip in the F6 repair. The norm bench counts unforced periods whose code
+changes between 5 ns before the rising edge and the end of ph1 (project row code_hold), which is 0
+at tt 27 C and 7 with the fault, at about 10 CPU-seconds a run.

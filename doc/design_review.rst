@@ -150,8 +150,7 @@ Each finding below names the run that now covers it.
      - Each mirror unit's n and p halves meet at one node and only the difference is steered. The
        +A source and the positive seeds are steered by lvt pfets. Every memory, copy and route
        switch near 0.6 V has an lvt nfet half.
-     - slope (b_ratio at six points, b_ratio_mismatch), loop (function_corners), and the planted
-       fault steer_dump_route_wrong_phase, which the slope bench catches.
+     - slope (b_ratio at six points, b_ratio_mismatch), loop (function_corners).
    * - F2
      - A 100 mV supply step moved pbias, pcas and ncas for tens of ns, and J with them.
      - high
@@ -183,7 +182,9 @@ Each finding below names the run that now covers it.
      - medium
      - The code registers take the falling clock edge. The select lines stay outside the matched
        array in the drawn core.
-     - norm (norm_code at six points), loop (code_timing), the drawn core.
+     - norm (norm_code, and code_hold, which counts code changes inside ph1, at six points), loop
+       (code_timing), the drawn core, and the planted fault norm_register_rising_edge, which
+       code_hold catches.
    * - F7
      - The settling bench read xo + bo through the mirror and extrapolated beyond the ph2 width.
      - medium
