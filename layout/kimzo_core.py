@@ -25,6 +25,7 @@ PAD = 0.32
 TRACK = 0.32
 TRUNK = 0.4
 RING = 0.5
+RISER = 0.3
 
 
 def snap(value):
@@ -212,7 +213,7 @@ def ring(c, kind, x0, y0, x1, y1, metal_sides="lrbt"):
 # routing
 
 class Channel:
-    """Horizontal met2 tracks with met1 stubs from the device rows below and above."""
+    """Horizontal met2 tracks with met1 stubs, or met3 risers, from the device rows below and above."""
 
     def __init__(self, y_low, rows, pitch=0.7):
         """rows, bottom to top: a net, or a tuple of nets that share a row side by side."""
@@ -223,11 +224,17 @@ class Channel:
         self.top = y_low + TRACK + (len(rows) - 1) * pitch
         self.spans = {net: [] for net in self.y}
         self.stubs = []
+        self.risers = []
         self.trunks = []
 
     def stub(self, net, x, y_from):
         self.spans[net].append(x)
         self.stubs.append((net, x, y_from))
+
+    def rise(self, net, x, y_from):
+        """A met3 line from a met1 pad at y_from down or up to the net's track."""
+        self.spans[net].append(x)
+        self.risers.append((net, x, y_from))
 
     def reach(self, net, x):
         self.spans[net].append(x)
@@ -240,6 +247,11 @@ class Channel:
         for net, x, y_from in self.stubs:
             strap(c, x, y_from, self.y[net])
             via1(c, x, self.y[net])
+        for net, x, y_from in self.risers:
+            via1(c, x, y_from)
+            via2(c, x, y_from)
+            c.box("met3", x - RISER / 2, y_from, x + RISER / 2, self.y[net])
+            via2(c, x, self.y[net])
         for net, xs in self.spans.items():
             if xs:
                 c.box("met2", min(xs) - 0.2, self.y[net] - TRACK / 2, max(xs) + 0.2, self.y[net] + TRACK / 2)
@@ -289,11 +301,11 @@ P_SHIFT = 2.0     # lines the p drains up with the n drains
 PITCH = 7.0
 ARRAY_X = 14.0
 SWITCH = dict(lengths=[0.15], regions=[0.8, 0.8])
-WIDE = 1.4       # n switch drain regions, to keep the long pad stubs off the drain straps
+WIDE = 1.4       # switch drain regions, to keep the pad stubs and risers off the drain straps
 STEER = dict(w=0.42, lengths=[0.15, 0.15], regions=[0.8, 0.8, 0.8])
 BAR = 0.45
 BAR_GAP = 1.0
-G_X = 13.2       # the g stub, shared with the p switch's g column
+G_X = 12.3       # the g stub, shared with the p switch's g column
 
 
 def bars(c, stacks, index, y, contact_x=None):
@@ -441,6 +453,12 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     channel.stub(d, sn.columns[1], yn + 1.0)
     px, py = sn.pad(c, 0, "top")
     channel.stub(ph, px, py)
+
+    # vss over the switch gate and between the copy switch and the dummy, up from the shield
+    strap(c, px, yn - 0.2, py - 0.34)
+    if cell == "2":
+        strap(c, (t.x1 + dn.x0) / 2, yn - 0.2, yn + 2.0)
+
     for xc in dn.columns + [sn.columns[0]]:
         c.box("li", xc - 0.085, g_y, xc + 0.085, yn + 0.3)
     c.box("li", dn.columns[0] - 0.085, g_y - 0.165, g_x, g_y + 0.165)
@@ -499,25 +517,40 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     trunks.add("pbias", trunk_x["pbias"], pbias_y)
 
     # cell switches, p side: pads below, everything down to the channel
+    # the phase pads reach their tracks on met3, and vss runs between the g and d straps, because met1
+    # phase stubs beside those straps put several percent of a of offset into the held current
     if cell == "2":
-        t = Stack(c, 8.6, yp, 2.0, **SWITCH)
+        t = Stack(c, 5.3, yp, 2.0, **SWITCH)
         channel.stub("xin", t.columns[0], yp + 1.0)
         channel.stub("xo", t.columns[1], yp + 1.0)
         px, py = t.pad(c, 0, "bottom")
-        channel.stub("ph2b", px, py)
+        channel.rise("ph2b", px, py)
     # the dummy's two g columns are joined in li above it, so its pad stub never crosses the g track
-    dp = Stack(c, 10.7, yp, 0.75, contacted=[False, True], **SWITCH)
+    dp = Stack(c, 9.5, yp, 0.75, contacted=[False, True], **SWITCH)
     for xc in dp.columns:
         c.box("li", xc - 0.085, yp + 0.4, xc + 0.085, yp + 1.2)
     c.box("li", dp.columns[0] - 0.085, yp + 1.03, dp.columns[1] + 0.085, yp + 1.2)
     channel.stub(g, dp.columns[1], yp + 0.375)
     px, py = dp.pad(c, 0, "bottom")
-    channel.stub(ph, px, py)
-    sp = Stack(c, 12.8, yp, 1.5, **SWITCH)
+    channel.rise(ph, px, py)
+
+    # vss between the copy switch and the dummy
+    if cell == "2":
+        gap_x = dp.x0 - 0.175
+        strap(c, gap_x, yp + 1.0, channel.y["vss"])
+        via1(c, gap_x, channel.y["vss"])
+
+    sp = Stack(c, 11.6, yp, 1.5, lengths=[0.15], regions=[WIDE, WIDE])
     channel.stub(g, sp.columns[0], yp + 0.75)
     channel.stub(d, sp.columns[1], yp + 0.75)
     px, py = sp.pad(c, 0, "bottom")
-    channel.stub(phb, px, py)
+    channel.rise(phb, px, py)
+
+    # vss under the riser, from below its pad to just above the d track, and vdd over the gate
+    strap(c, px, py - 0.34, channel.y[d] + 0.5)
+    via1(c, px, channel.y["vss"])
+    channel.reach("vss", px)
+    strap(c, px, yp - 0.045, ring_top_p - RING / 2)
 
     # steering switches, p side: bo | db | j | d | dump, select lines inside the ring above
     if mirror:
