@@ -315,3 +315,44 @@ about 20 CPU-minutes on the extracted core. The fault now kept moves one code re
 rising clock edge, a slip in the F6 repair. The norm bench counts unforced periods whose code
 changes between 5 ns before the rising edge and the end of ph1 (project row code_hold), which is 0
 at tt 27 C and 7 with the fault, at about 10 CPU-seconds a run.
+
+The drawn core added 2% to 3% of A of offset at -40 C
+-----------------------------------------------------
+The first drawing read 2.3% to 3.4% of A at zero input at tt -40 C (slope, extracted, gear), against
+0.57% to 0.85% on the schematic. The phase pads of the p switches reached their tracks by met1 stubs
+0.245 um beside the g and xo or xin straps, so xo coupled 1.27 fF to ph2b and g2 0.74 fF to xo.
+Charge that lands on xo while cell 2's switch opens is sampled onto g2. The phase pads of the p
+switches now rise on met3, vss straps run under each riser between the g and d straps, vdd straps
+cover the switch gates, and the p-side switches moved closer together. Extracted couplings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before (fF)
+     - After (fF)
+   * - xo to ph2 and ph2b
+     - 1.195 and 1.272
+     - 1.284 and 0.525
+   * - xin to ph1 and ph1b
+     - 0.775 and 0.531
+     - 0.741 and 0.184
+   * - g2 to ph2 and ph2b
+     - 0.433 and 0.556
+     - 0.190 and 0.171
+   * - g1 to ph1 and ph1b
+     - 0.384 and 0.494
+     - 0.176 and 0.170
+   * - g2 to xo
+     - 0.736
+     - 0.382
+   * - g1 to xin
+     - 0.549
+     - 0.330
+
+slope at tt (extracted, gear) then reads 0.69% to 1.04% of A at zero input at -40 C with a worst B
+error of 1.03%, and 1.62% at 27 C. Removing every signal-to-signal coupling from the extracted
+netlist brings the 27 C figure to 0.97%, the schematic's, and the g-to-drain couplings cost about
+0.5% of B error per fF. About 0.18 fF of each is at the n-side switch (drain beside the g li lines)
+and is not shielded yet. Risers on the n-side pads as well raised xin to ph1b from 0.24 fF to
+0.34 fF and the -40 C offset to 2.1% to 3.1%, so they were not kept.
