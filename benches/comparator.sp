@@ -21,14 +21,14 @@ Iin tin 0 PWL(
 + 2526n 0.4u)
 
 .tran 0.5n 2660n
-.save @m.xcomp.xmins.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcomp.xminr.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xcomp.xmins.msky130_fd_pr__nfet_01v8[id] @m.xcomp.xminr.msky130_fd_pr__nfet_01v8[id]
 .save v(xcomp.amp_sense) v(xcomp.amp_ref)
 
 .control
 run
 
 * preamp operating point late in the first ph2, with sense on vref
-let preamp = (@m.xcomp.xmins.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xcomp.xminr.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+let preamp = (@m.xcomp.xmins.msky130_fd_pr__nfet_01v8[id] + @m.xcomp.xminr.msky130_fd_pr__nfet_01v8[id]) / 2
 let preamp_drop = v(vdd) - (v(xcomp.amp_sense) + v(xcomp.amp_ref)) / 2
 meas tran preamp_a avg preamp from=80n to=95n
 meas tran preamp_drop_v avg preamp_drop from=80n to=95n

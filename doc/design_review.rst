@@ -69,7 +69,8 @@ First review
    * - R9
      - The comparator bench under-loaded the sense node.
      - medium
-     - The comparator bench holds the core, the route switches and the comparator's next stage.
+     - The comparator bench holds cell 2, kimzo_steer with its route switches, a copy switch and
+       the comparator with its next stage. Its sense node and xo carry about 160 fF at tt.
      - comparator_offset with 30 samples at tt, ss and ff.
    * - R10
      - Offset and matching rows were judged at typical only.

@@ -30,11 +30,18 @@ XMclampn vdd ncas sense vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=
 XMclampp vss rmid sense vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preamp
-* Each input is a copy of the replica's diode, so it carries 8 ua at every corner. A regular-vt
-* pair would match better but sets its current by the lvt-to-regular threshold difference.
-XMins csense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.9 mv sigma for the pair
-XMinr cref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascodes as the replica's, so the inputs see its drain voltage and shield sense from the latch
+* Regular-vt inputs match better than lvt ones, but a copy of the lvt replica cannot set their
+* current. A servo sets it instead: one input copy, fed 8 ua, drives the gate of its own source
+* device until it carries exactly that, and the pair's source devices share the gate.
+XMsvp svp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 ua
+XMsvpc ctrl pcas svp vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XMsvin ctrl vref svs vss sky130_fd_pr__nfet_01v8 w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as an input
+XMsvs svs ctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in triode, 20 to 75 mv at 8 ua
+XMtail1 tail ctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two servo source devices for the pair's 16 ua
+XMtail2 tail ctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMins csense sense tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.94 mv sigma for the pair
+XMinr cref vref tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascodes shield sense from the latch
 XMcass amp_sense ncas csense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcasr amp_ref ncas cref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 0.5 v at 8 ua: gain near 14, and the latch inputs sit well above their threshold
@@ -59,21 +66,21 @@ Xrst rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 * holds until ph1s rises again, so it precharges while the reset still holds sense. A precharge
 * inside the window kicked sense by 2 mV through the preamp, and a short strobe at ss -40 C ended
 * before the latch had resolved.
-XMltail ltail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlins lps amp_sense ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.7 mv pair sigma, divided by the preamp gain
-XMlinr lpr amp_ref ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlns qs qr lps vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlnr qr qs lpr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlps qs qr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlpr qr qs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMltail ltail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlins lps amp_sense ltail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.4 mv pair sigma, divided by the preamp gain
+XMlinr lpr amp_ref ltail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlns qs qr lps vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlnr qr qs lpr vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlps qs qr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlpr qr qs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlrs qs strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlrr qr strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlrps lps strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlrpr lpr strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decision register
-* Each latch node drives one inverter, because the nand2 register first placed here loaded qs
-* and qr by its own state and gave 1.3% of a of hysteresis at ff. A positive input lowers
+* Each latch node drives one inverter, so its load does not depend on the register's state. A
+* nand2 register on qs and qr gave 1.3% of a of hysteresis at ff. A positive input lowers
 * amp_sense, so qr falls and sets s.
 Xqsinv qs vss vss vdd vdd qsb sky130_fd_sc_hd__inv_1
 Xqrinv qr vss vss vdd vdd qrb sky130_fd_sc_hd__inv_1
@@ -91,6 +98,9 @@ Cw3 rtop vss 1f
 Cw4 rmid vss 2f
 Cw5 csense vss 1f
 Cw6 cref vss 1f
+Cw27 ctrl vss 2f
+Cw28 svs vss 1f
+Cw29 tail vss 2f
 Cw7 amp_sense vss 2f
 Cw8 amp_ref vss 2f
 Cw9 strobe vss 2f

@@ -34,7 +34,7 @@ the orbit, and that noise has not been estimated yet.
 | kimzo_mirror | spice/kimzo_mirror.spice | 1 + D0 + 2·D1 units on cell 2's held gate, with matched p units that cancel (B − 1)·J |
 | kimzo_core | spice/kimzo_core.spice | Cell 1, the copy switch, cell 2 and the slope mirror |
 | kimzo_steer | spice/kimzo_steer.spice | Routes of xo and bo, the ±A steering, the dump and the reset seeds |
-| kimzo_comp | spice/kimzo_comp.spice | Current comparator: clamped sense node reset to a replica level, preamp, second stage, decision register |
+| kimzo_comp | spice/kimzo_comp.spice | Current comparator: clamped sense node reset to the cells' level, preamp with a servo-set current, latch, decision register |
 | kimzo_norm | spice/kimzo_norm.spice | Kit cells: maj3, xor3, two dfrtp code registers, mux2 test force |
 | kimzo_clkgen | spice/kimzo_clkgen.spice | Kit cells and bias-starved MIM delays: non-overlapping ph1 and ph2, the sense window, reset synchronizer |
 | kimzo_channel, kimzo_top | spice/ | Wiring only |
@@ -55,7 +55,9 @@ the orbit, and that noise has not been estimated yet.
 The period is 100 ns. ph1 is clk high and ph2 is clk low, with non-overlap gaps of 2.2 ns (ff) to
 4.2 ns (ss). In ph2 cell 2 copies X(n) from cell 1. The sense window ph1s opens when ph2 ends, so
 cell 2's held current reaches the comparator through the gap, and closes 4.4 ns (ff) to 8 ns (ss)
-into ph1. The comparator strobes 1.4 ns later. In the rest of ph1 (trk, at least 37 ns) xo, bo and
+into ph1. The sense reset stays on for two gate delays after the window opens, so xo and the sense
+node start together from the reference level, and the comparator's latch decides three gate delays
+(about 1.4 ns at tt) after the window closes. In the rest of ph1 (trk, at least 37 ns) xo, bo and
 the steering current −A·s(n) flow into xin, and cell 1 tracks X(n + 1). The slope code registers
 sample the bits on the rising clock edge, so D(n + 1) is a function of dout(n). A consumer samples
 dout on the rising edge of clk.
