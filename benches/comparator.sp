@@ -7,20 +7,21 @@ kimzo comparator: decision thresholds from two-way ramps, and large inputs again
 
 * held input x
 * Each value is set 25 ns into ph1, taken by cell 2 in that ph2 and decided in the next ph1.
-* The ramps sit 1% of a high, since cell 2 delivers about 2% of a less than it is given at ss.
-* decided in periods 2 to 12: up from -4% to +6% of a in 1% steps
-* periods 13 to 22: down from +5.5% to -3.5%, half a step off the up ramp
-* periods 23 to 26: +120%, -4%, -120% and +4% of a
+* The ramps reach further up than down, since at ss cell 2 delivers 2% to 4.4% of a less than it
+* is given.
+* decided in periods 2 to 13: up from -3% to +8% of a in 1% steps
+* periods 14 to 24: down from +7.5% to -2.5%, half a step off the up ramp
+* periods 25 to 28: +120%, -6%, -120% and +6% of a
 Iin tin 0 PWL(
-+ 0 -0.4u 225n -0.4u 226n -0.3u 325n -0.3u 326n -0.2u 425n -0.2u 426n -0.1u 525n -0.1u 526n 0
-+ 625n 0 626n 0.1u 725n 0.1u 726n 0.2u 825n 0.2u 826n 0.3u 925n 0.3u 926n 0.4u 1025n 0.4u
-+ 1026n 0.5u 1125n 0.5u 1126n 0.6u 1225n 0.6u 1226n 0.55u 1325n 0.55u 1326n 0.45u 1425n 0.45u
-+ 1426n 0.35u 1525n 0.35u 1526n 0.25u 1625n 0.25u 1626n 0.15u 1725n 0.15u 1726n 0.05u
-+ 1825n 0.05u 1826n -0.05u 1925n -0.05u 1926n -0.15u 2025n -0.15u 2026n -0.25u 2125n -0.25u
-+ 2126n -0.35u 2225n -0.35u 2226n 12u 2325n 12u 2326n -0.4u 2425n -0.4u 2426n -12u 2525n -12u
-+ 2526n 0.4u)
++ 0 -0.3u 225n -0.3u 226n -0.2u 325n -0.2u 326n -0.1u 425n -0.1u 426n 0 525n 0 526n 0.1u
++ 625n 0.1u 626n 0.2u 725n 0.2u 726n 0.3u 825n 0.3u 826n 0.4u 925n 0.4u 926n 0.5u 1025n 0.5u
++ 1026n 0.6u 1125n 0.6u 1126n 0.7u 1225n 0.7u 1226n 0.8u 1325n 0.8u 1326n 0.75u 1425n 0.75u
++ 1426n 0.65u 1525n 0.65u 1526n 0.55u 1625n 0.55u 1626n 0.45u 1725n 0.45u 1726n 0.35u
++ 1825n 0.35u 1826n 0.25u 1925n 0.25u 1926n 0.15u 2025n 0.15u 2026n 0.05u 2125n 0.05u
++ 2126n -0.05u 2225n -0.05u 2226n -0.15u 2325n -0.15u 2326n -0.25u 2425n -0.25u 2426n 12u
++ 2525n 12u 2526n -0.6u 2625n -0.6u 2626n -12u 2725n -12u 2726n 0.6u)
 
-.tran 0.5n 2660n
+.tran 0.5n 2860n
 .save @m.xcomp.xmins.msky130_fd_pr__nfet_01v8[id] @m.xcomp.xminr.msky130_fd_pr__nfet_01v8[id]
 .save v(xcomp.amp_sense) v(xcomp.amp_ref)
 
