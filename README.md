@@ -81,7 +81,7 @@ with every corner is build/signoff/kimzo/spec/table.md after a run.
 | b_ratio_mismatch | ≤ 3% | 0.75% to 6.6% | slope, tt, 10 samples | 8 of 10 met |
 | settling | ≤ 45 ns | 88.8 ns | settling, ss -40 C (no figure at ss 85 C) | missed |
 | supply_step | ≤ 1% of A | 4.8% to 47.7% | supply_step, six points | missed |
-| comparator_offset (mean + 3 sigma) | ±5% of A | 7.9% (tt), 9.9% (ss) | comparator, 30 samples each | missed |
+| comparator_offset (mean + 3 sigma) | ±5% of A | 1.62% (tt), 2.01% (ss), 2.15% (ff) | comparator, 30 samples each, from `signoff sim` after that run | met |
 | clock_20mhz (stretch) | ≤ 5% | 4.34% | loop20, tt | met |
 | code_timing (project row) | 0 | 0 to 3 | loop, six points | 5 of 6 met |
 | clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.25 ns worst | clkgen, ff 85 C | met |
