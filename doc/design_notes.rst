@@ -356,3 +356,37 @@ netlist brings the 27 C figure to 0.97%, the schematic's, and the g-to-drain cou
 0.5% of B error per fF. About 0.18 fF of each is at the n-side switch (drain beside the g li lines)
 and is not shielded yet. Risers on the n-side pads as well raised xin to ph1b from 0.24 fF to
 0.34 fF and the -40 C offset to 2.1% to 3.1%, so they were not kept.
+
+The comparator
+--------------
+The preamp had no tail, so its output level was I R with I set by an lvt replica on regular-Vt
+inputs, and it moved from 1.72 V (ff -40 C) to 0.89 V (ss 85 C). The comparator now has an lvt
+replica of one memory unit at 8 uA with 450 fF on vref, a regular-Vt input pair (16/1.6) whose
+shared source is driven by a servo copy fed 8 uA, so each input carries 7.6 to 7.8 uA at every
+corner into matched poly loads (0.41 V to 0.56 V below vdd), a latch that decides three gate delays
+after ph1s falls and holds until ph1s rises, and a nor2 register behind one inverter on each latch
+node. It draws about 31 uA. Failures met on the way (comparator bench, schematic):
+
+1. Releasing the sense reset at the rise of ph1s read 2.04% of A at tt 27 C, and holding it for two
+   gate delays into the window 0.52% to 0.56%, which confirmed the charge left on xo at the end of
+   ph2 as the main part of the old mean offset.
+2. With a regular-Vt replica the held reset dumped xo's charge into vref, which recovered after the
+   release while sense kept the moved level (10.5 mV below vref at X = 0, tt). The lvt replica and
+   the 450 fF on vref cut it to 3.3 mV, of which 1.2 mV is cell 2's real held current.
+3. A latch precharge inside the window kicked sense by 2 mV. The latch now precharges at the rise
+   of ph1s, while the reset still holds sense.
+4. A 0.8 ns strobe ended before the latch resolved at ss -40 C, so every decision there was 0,
+   even at +117% of A. The latch now evaluates from the strobe until the next ph1s.
+5. A nand2 register on the latch nodes loaded them according to its own state and gave 2.66% of A
+   of hysteresis at ff 85 C. One inverter on each node and a nor2 register bring it to 0.70%.
+6. An lvt input pair gave a sigma of 1.27% and 3.93% at 3 sigma at ff over 30 samples. The servo
+   pair on regular-Vt devices gives 2.15%.
+7. The old clamp (w=8 l=0.5) leaked 0.12 to 0.30 uA at 85 C, 1.2% to 3% of A of mean offset. The
+   clamps are now narrow and long and leak under 20 nA.
+8. At ss cell 2 in the comparator bench delivers 2% to 4.4% of A less than it is given, so one ss
+   sample began its down ramp beyond its threshold. The ramps were widened.
+
+Open: dout changes 15.5 to 15.8 ns after the rising edge at ss -40 C, against 15 ns in the plan,
+because ph1s is 12.3 ns long there (kimzo_clkgen) and the latch adds about 1.7 ns. The ss mean of
++1.15% of A has no cause found yet. The bench takes about 68 CPU-seconds a run, mostly in
+kimzo_clkgen's time points, against the 15 s that the CPU budget assumed.

@@ -163,12 +163,16 @@ Each finding below names the run that now covers it.
    * - F3
      - Charge from the end of ph2 reached the sense node as signal.
      - high
-     - FIX_F3
+     - The sense reset stays on for two gate delays into ph1s, so xo and the sense node start the
+       window together from vref (2.04% of A with the old release, 0.52% with the hold, tt 27 C).
      - comparator (mean offset at tt, ss and ff).
    * - F4
      - The preamp had no set current, and the bench ramped one way within 10% of A.
      - high
-     - FIX_F4
+     - A servo sets the preamp current (7.6 to 7.8 uA a side at every corner) and poly loads set its
+       level. A latch with a state-independent register follows. The bench ramps up and down,
+       adds large and small inputs of both signs, prints offset, hysteresis and order errors, and
+       fails the run on a threshold outside a ramp or any decision out of order.
      - comparator (30 samples at tt, ss and ff, two-way ramp and large-small pattern, order errors
        fail the run), loop (decisions at six points).
    * - F5
