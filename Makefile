@@ -64,4 +64,4 @@ clean:
 
 # datasheet plot from the last whole run (needs matplotlib)
 plots:
-	PYTHONPATH=. $(PYTHON) scripts/plot_return_map.py --title "loop, tt 27 C, schematic: three channels, 100 cycles" build/signoff/kimzo/spec/loop/tt/loop.dat doc/return_map_tt.png
+	PYTHONPATH=. $(PYTHON) scripts/plot_return_map.py --title "loop, tt 27 C, extracted core: three channels, 100 cycles" build/signoff/kimzo/spec/loop/tt/loop.dat doc/return_map_tt.png

@@ -215,8 +215,9 @@ value (0.44% to 0.64% of A) and took 267 s.
 
 The benches keep the 0.5 ns step, because the loop at 0.25 ns takes about 15 minutes a run and the
 whole run would then exceed its CPU budget. So the figures that depend on the map offset carry an
-uncertainty of about 1% of A from the time step, and the three code errors at tt -40 C stay in
-signoff/pending as a numerical fault of the 0.5 ns step.
+uncertainty of about 1% of A from the time step, and the code errors it leaves (three at tt -40 C
+and one at ff 85 C in the whole run) stay in signoff/pending as a numerical fault of the 0.5 ns
+step.
 
 The hot loss of B
 -----------------

@@ -207,7 +207,10 @@ Each finding below names the run that now covers it.
    * - F9
      - A whole run took 222 to 281 CPU-minutes.
      - medium
-     - FIX_F9
+     - Not met. The comparator bench holds only cell 2, its routes and the comparator (about 68
+       CPU-seconds a run, against 55 before, because gear integration and kimzo_clkgen's time
+       points dominate), and the loop takes 15 to 26 minutes a run on the extracted core. A whole
+       run took about 360 CPU-minutes, so it would not finish on 2 cores within CI's 120 minutes.
      - The CPU table of the README, summed from report.json.
    * - F10
      - make loop stopped before it printed the streams when a row missed.

@@ -65,39 +65,48 @@ dout on the rising edge of clk.
 
 ## Results
 
-Figures are from the whole `signoff run` of this revision, on schematics with junction areas and
-estimated wire loads (the core is not drawn yet). The limits are the specification's; the full table
-with every corner is build/signoff/kimzo/spec/table.md after a run.
+Figures are from the whole `signoff run` of commit 04269a3 in a clean clone (CI's own script, empty
+HOME). kimzo_core is simulated from its extracted layout (capacitance only) in every bench, and
+every other block from its schematic with junction areas and estimated wire loads. The limits are
+the specification's, and the full table with every corner is build/signoff/kimzo/spec/table.md after
+a run. The six points are tt, ss and ff, each at -40 C and 85 C.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_typical: map error, three channels | ≤ 5% | 3.02% | loop, tt 27 C | met |
-| function_corners: map error | ≤ 5% | 1.6% to 56% | loop, six corner and temperature points | 2 of 6 met |
-| decisions | 0 | 0 to 23 | loop, six points | 4 of 6 met |
-| streams_distinct | ≥ 20 | 0 to 52 | loop, six points | 4 of 6 met |
-| x_bound: peak X over A | ≤ 1.12 | 1.00 to 5.9 | loop, six points | 2 of 6 met |
-| bits_toggle | ≥ 1 | 0 to 70 | loop, six points | 4 of 6 met |
-| power | ≤ 2.7 mW | 1.15 mW | loop, tt 27 C | met |
-| b_ratio: worst B error | ≤ 3% | 0.74% to 52% | slope, six points | 2 of 6 met |
-| b_ratio_mismatch | ≤ 3% | 0.75% to 6.6% | slope, tt, 10 samples | 8 of 10 met |
-| settling | ≤ 45 ns | 88.8 ns | settling, ss -40 C (no figure at ss 85 C) | missed |
-| supply_step | ≤ 1% of A | 4.8% to 47.7% | supply_step, six points | missed |
-| comparator_offset (mean + 3 sigma) | ±5% of A | 1.62% (tt), 2.01% (ss), 2.15% (ff) | comparator, 30 samples each, from `signoff sim` after that run | met |
-| clock_20mhz (stretch) | ≤ 5% | 4.34% | loop20, tt | met |
-| code_timing (project row) | 0 | 0 to 3 | loop, six points | 5 of 6 met |
-| clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.25 ns worst | clkgen, ff 85 C | met |
-| norm_code, norm_reset (project rows) | 0 | 0 to 2, 0 | norm, six points | 5 of 6, 6 of 6 met |
+| function_typical: map error, three channels | ≤ 5% | 0.74% | loop, tt 27 C | met |
+| function_corners: map error | ≤ 5% | 0.66% to 1.48% | loop, six points | met |
+| decisions | 0 | 0 | loop, six points | met |
+| streams_distinct | ≥ 20 | 43 to 54 | loop, six points | met |
+| x_bound: peak X over A | ≤ 1.12 | 0.96 to 1.09 | loop, six points | met |
+| x_bound_mismatch | ≤ 1.12 | 0.99 to 1.05 | loop, tt, 4 samples | met |
+| bits_toggle | ≥ 1 | 69 to 75 | loop, six points | met |
+| power | ≤ 2.7 mW | 1.20 mW | loop, tt 27 C | met |
+| b_ratio: worst B error | ≤ 3% | 1.41% to 3.25% | slope, six points | missed at ss -40 C |
+| b_ratio_mismatch | ≤ 3% | 1.05% to 2.03% | slope, tt, 10 samples | met |
+| settling | ≤ 45 ns | 45.5 ns at 85 C, no figure at -40 C | settling, ss | missed |
+| supply_step | ≤ 1% of A | 5.1% to 8.4% | supply_step, six points | missed |
+| comparator_offset (3 sigma about the mean) | ±5% of A | 1.78% (tt), 2.10% (ss), 1.85% (ff) over the 79 runs that gave a figure | comparator, 30 samples each | 11 runs without a figure |
+| clock_20mhz (stretch) | ≤ 5% | 0.76% | loop20, tt 27 C | met |
+| code_timing (project row) | 0 | 0, but 3 at tt -40 C and 1 at ff 85 C | loop, six points | missed |
+| code_hold (project row) | 0 | 0 | norm, six points | met |
+| clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.26 ns worst | clkgen, ff 85 C | met |
+| norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | met |
+
+The map error with mismatch is 1.14% to 3.25% (loop, tt, 4 samples), against 0.74% nominal, and
+the output at zero input of the slope bench is 1.7% to 6.4% of A over its 10 mismatch samples.
+The bias lines stay within 0.12 mV (pbias), 3.9 mV (pcas) and 5.9 mV (ncas) of their levels in
+the supply step. The four missed rows stand in signoff/pending with their reasons, and
+doc/design_notes.rst records the causes found and the attempts made. The code_timing misses are a
+numerical flip of a kit flip-flop at the 0.5 ns time step (design notes, time step and the kit
+flip-flops). The comparator runs without a figure fail the ramp check of kimzomeas.comparator,
+because the held reading on the ramp jumps by 1% to 3% of A in single periods.
 
 ![Return map at tt](doc/return_map_tt.png)
 
 The return map above is X(n + 1) against X(n) of the three channels in the loop bench at tt and
-27 C (schematic), each point coloured by the slope code of its cycle, over the ideal map for each
-code. `make plots` redraws it from the last whole run with scripts/plot_return_map.py, which needs
-matplotlib.
-
-Every figure is from the schematic netlist. The three cold or slow failures have known causes
-recorded in doc/design_notes.rst, and every unmet row stands in signoff/pending with its best
-figure. The model, test logic and layout rows are not built yet.
+27 C (extracted core, the run above), each point coloured by the slope code of its cycle, over the
+ideal map for each code. `make plots` redraws it from the last whole run with
+scripts/plot_return_map.py, which needs matplotlib.
 
 ## Use
 
@@ -158,26 +167,40 @@ signoff/kimzo.limits.toml copies exactly. Only a run whose last line is SIGNOFF 
 Until then the run ends in SIGNOFF OPEN, and signoff/pending lists every row that is not met or not
 built, with its reason and best figure.
 
-CPU time of one whole run on 8 cores (40 minutes of wall time), taken from the start and end
-times of each run folder under build/signoff/kimzo/spec:
+signoff/kimzo_core.toml judges the drawn core alone: DRC in the kit's KLayout deck and in Magic,
+LVS, capacitance extraction, its planted layout fault (caught by LVS) and its B error at tt
+(1.99%, slope, extracted). It passed (SIGNOFF PASS, 2 minutes) on the same clean clone.
+
+CPU time of the whole `signoff run signoff/kimzo.toml` above, on 8 cores (55 minutes of wall time
+for the spec check, 3293 s in report.json). report.json gives each check's wall time only, so the
+CPU minutes below are summed from the start and end times of each run folder under
+build/signoff/kimzo/spec:
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| loop | 11 | 116.9 | 19.7 |
-| loop20 | 1 | 6.5 | 6.5 |
-| slope | 16 | 25.3 | 2.8 |
-| settling | 2 | 3.7 | 1.9 |
-| supply_step | 6 | 9.5 | 2.3 |
-| comparator | 90 | 115.5 | 1.6 |
-| clkgen | 6 | 2.9 | 0.5 |
+| loop | 11 | 206.4 | 26.3 |
+| loop20 | 1 | 13.4 | 13.4 |
+| slope | 16 | 33.7 | 2.7 |
+| settling | 2 | 1.9 | 1.0 |
+| supply_step | 6 | 3.9 | 0.9 |
+| comparator | 90 | 88.5 | 1.4 |
+| clkgen | 6 | 2.3 | 0.4 |
 | norm | 6 | 0.5 | 0.1 |
+| sum | 138 | 350.6 | |
+
+The planted fault (six norm runs) took 14 s and kimzo_core.toml about 2 CPU-minutes. The whole
+`.ci/run` therefore takes about 353 CPU-minutes, against the budget of 200. It fits CI's 120 minutes
+on 8 cores, but not on a 2-core machine. The loop on the extracted core (15 to 26 minutes a run,
+mostly BSIM4 evaluation of about 1,300 transistors) and the comparator bench (about 1 minute a run,
+90 runs) are the two costs to cut.
 
 ## Not built yet
 
 The real-number SystemVerilog model of the map, its 20,000-bit streams, the production test logic
-and its flow, the drawn and extracted core, and the planted faults are not built. Their rows stand
-in signoff/pending. The crossing runs outside CI (slow and cold, fast and hot at 1.62 V) have not
-been made.
+and its flow, the circuit fault that must move a figure of the model, and the logic fault are not
+built. Their rows stand in signoff/pending. Two planted faults are built: norm_register_rising_edge
+in signoff/kimzo.toml (caught by code_hold) and shield_plate_short in signoff/kimzo_core.toml
+(caught by LVS). The slow and cold crossing at 1.98 V has not been run on this revision.
 
 ## Documents
 
