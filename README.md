@@ -161,8 +161,8 @@ the extracted core in every bench.
 
 ## Sign-off
 
-The project needs `signoff`, the team's sign-off command, and ngspice 45 with the SKY130 PDK under
-$PDK_ROOT. `signoff run signoff/kimzo.toml` holds every bench to the specification's limits, which
+The project needs `signoff`, the team's sign-off command, ngspice 45 with the SKY130 PDK under
+$PDK_ROOT, Magic and Netgen, and KLayout with its Python module in $PYTHON_EXE for the layout script. `signoff run signoff/kimzo.toml` holds every bench to the specification's limits, which
 signoff/kimzo.limits.toml copies exactly. Only a run whose last line is SIGNOFF PASS is signed off.
 Until then the run ends in SIGNOFF OPEN, and signoff/pending lists every row that is not met or not
 built, with its reason and best figure.
