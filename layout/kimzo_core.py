@@ -317,6 +317,24 @@ def bars(c, stacks, index, y, contact_x=None):
     c.box("poly", x0, y - BAR / 2, x1, y + BAR / 2)
 
 
+def steering_row(c, channel, select, trunks, trunk_x, steer_x, stack_y, side, gates, rail, tie):
+    """The mirror's four steering switches of one type, their stubs and their select trunks."""
+    for k in range(4):
+        s = Stack(c, steer_x + 3.0 * k, stack_y, **STEER)
+        for xc, net in zip(s.columns, ["bo", f"j{k}", "dump"]):
+            channel.stub(net, xc, s.y0 + 0.21)
+        for index, net in enumerate(gates[k]):
+            px, py = s.pad(c, index, side)
+            if net == rail:
+                tie(px, py)
+            else:
+                select.stub(net, px, py)
+    for net in select.y:
+        select.trunk(net, trunk_x[net])
+        trunks.add(net, trunk_x[net], select.y[net])
+    select.draw(c)
+
+
 def unit_row(c, y, order, shape, shift, memory_bar, lift=None, memory_node=False):
     """Units in the given order between two tied-off dummies; returns the stacks.
 
@@ -467,20 +485,8 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     if mirror:
         select_n = Channel(yn + 0.5, ["d0", "d0b", "d1", "d1b", "vdd"])
         gates = [("vdd", "vss"), ("d0", "d0b"), ("d1", "d1b"), ("d1", "d1b")]
-        for k in range(4):
-            s = Stack(c, steer_x + 3.0 * k, yn + 4.0 - 0.42, **STEER)
-            for xc, net in zip(s.columns, ["bo", f"j{k}", "dump"]):
-                channel.stub(net, xc, s.y0 + 0.21)
-            for index, net in enumerate(gates[k]):
-                px, py = s.pad(c, index, "bottom")
-                if net == "vss":
-                    strap(c, px, y0 + RING / 2, py)
-                else:
-                    select_n.stub(net, px, py)
-        for net in ["d0", "d0b", "d1", "d1b", "vdd"]:
-            select_n.trunk(net, trunk_x[net])
-            trunks.add(net, trunk_x[net], select_n.y[net])
-        select_n.draw(c)
+        steering_row(c, channel, select_n, trunks, trunk_x, steer_x, yn + 4.0 - 0.42, "bottom", gates,
+                     "vss", lambda px, py: strap(c, px, y0 + RING / 2, py))
 
     # p row
     yp_ring = channel.top + 0.35
@@ -556,20 +562,8 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     if mirror:
         select_p = Channel(yp + 1.25, ["d0", "d0b", "d1", "d1b", "vss"])
         gates = [("vss", "vdd"), ("d0b", "d0"), ("d1b", "d1"), ("d1b", "d1")]
-        for k in range(4):
-            s = Stack(c, steer_x + 3.0 * k, yp, **STEER)
-            for xc, net in zip(s.columns, ["bo", f"j{k}", "dump"]):
-                channel.stub(net, xc, s.y0 + 0.21)
-            for index, net in enumerate(gates[k]):
-                px, py = s.pad(c, index, "top")
-                if net == "vdd":
-                    strap(c, px, py, ring_top_p - RING / 2)
-                else:
-                    select_p.stub(net, px, py)
-        for net in ["d0", "d0b", "d1", "d1b", "vss"]:
-            select_p.trunk(net, trunk_x[net])
-            trunks.add(net, trunk_x[net], select_p.y[net])
-        select_p.draw(c)
+        steering_row(c, channel, select_p, trunks, trunk_x, steer_x, yp, "top", gates,
+                     "vdd", lambda px, py: strap(c, px, py, ring_top_p - RING / 2))
 
     # channel exits
     for net in ["ncas", "pcas"]:
