@@ -180,7 +180,7 @@ Each finding below names the run that now covers it.
      - medium
      - Gear integration for every bench, set once in signoff/kimzo.toml. The step-halving runs of
        norm, slope and a 52-cycle loop at tt -40 C are recorded in the design notes. The 0.5 ns
-       step stays for CPU time, and the code errors it leaves at tt -40 C stay listed.
+       step stays for CPU time, and the code errors it leaves (tt -40 C, ff 85 C) stay listed.
      - Design notes (time step and the kit flip-flops), norm at six points, loop code_timing.
    * - F6
      - The slope code moved about 1 ns after the rising edge while cell 2 held.
