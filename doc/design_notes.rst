@@ -391,3 +391,11 @@ Open: dout changes 15.5 to 15.8 ns after the rising edge at ss -40 C, against 15
 because ph1s is 12.3 ns long there (kimzo_clkgen) and the latch adds about 1.7 ns. The ss mean of
 +1.15% of A has no cause found yet. The bench takes about 68 CPU-seconds a run, mostly in
 kimzo_clkgen's time points, against the 15 s that the CPU budget assumed.
+
+The slow corner at the two supply ends
+--------------------------------------
+At ss and -40 C the whole run misses B error (3.25%, positive inputs 2.7% low, bo over xo 0.781
+instead of 0.8) and settling (no figure) at 1.62 V, while the crossing at 1.98 V meets both (slope
+1.39%, settling 32.4 ns, extracted core). The misses at the slow corner are therefore a matter of
+headroom at the low supply, most likely the mirror's cascodes at the j nodes for positive inputs.
+This has not been traced further yet.
