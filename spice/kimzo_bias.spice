@@ -4,7 +4,7 @@
 * iref enters on nbias itself, and a plain diode here keeps start-up free of the cascode lines
 XMNR nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n unit, the reference diode
 XCNB1 vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pf with XCNB2, so the drains' kicks move nbias by microvolts
-XCNB2 vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCNB2 vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCNB1
 
 * start-up pbias, uncascoded
 XMNA pst nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n unit
@@ -15,14 +15,14 @@ XMPA pst pst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 XMPB ncas pst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p unit
 XMNB ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width sets ncas near vt plus twice the overdrive
 XCNC1 vss ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pf with XCNC2 against the switched drains under the n cascodes
-XCNC2 vss ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCNC2 vss ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCNB1
 
 * pcas
 * quarter-width pfet diode
 XMNC pcas nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n unit
 XMPC pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter width sets pcas
 XCPC1 vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pf with XCPC2: the cascode gates alone hardly load pcas to vdd
-XCPC2 vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCPC2 vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCPC1
 
 * pbias
 * cascoded n unit into a low-voltage cascode p diode, biased as every p unit is
@@ -35,16 +35,16 @@ XMPD pd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.
 * A vdd step reaches pbias as step * c(to vss) / c(total), and the 16 kohm diode takes
 * hundreds of ns to remove it. Ten 200 um2 lvt gates (about 16 pF beside the 4.4 pF of p units)
 * keep that below 50 uV per 100 mV, and l=5 keeps their channel time constant under 1 ns.
-XCPB1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB6 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB7 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB8 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB9 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCPB10 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCPB1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 um2 gate, l=5 keeps its channel under 1 ns
+XCPB2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB5 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB6 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB7 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB8 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB9 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
+XCPB10 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
 
 * wire loads
 * pbias and pcas run between vdd shields, so their wiring is loaded to vdd

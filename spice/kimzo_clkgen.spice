@@ -20,24 +20,24 @@ cph2_int ph2_int vss 3f
 * the starved devices kick their gates at every edge, so they get lines of their own and the
 * shared bias lines see only a gate load
 XMLN lp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n unit, 10 ua
-XMLP lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLP2 ln lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLN2 ln ln vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLP lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p unit diode, mirrors the leg to the starved gates
+XMLP2 ln lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP
+XMLN2 ln ln vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMLN
 clp lp vss 2f
 cln ln vss 2f
 
 * ph1_fb and ph2_fb: falling edge delayed about 3 ns, for the non-overlap gaps
-XMG1S g1a lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG1P g1 ph1_int g1a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG1N g1 ph1_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG1S g1a lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP
+XMG1P g1 ph1_int g1a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved inverter, minimum width for the least gate load
+XMG1N g1 ph1_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pfet
 XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, 3 ns at 10 ua
 xg1_detect g1 vss vss vdd vdd ph1_fb sky130_fd_sc_hd__inv_1
 cph1_fb ph1_fb vss 2f
 
-XMG2S g2a lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG2P g2 ph2_int g2a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG2N g2 ph2_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMG2S g2a lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMLP
+XMG2P g2 ph2_int g2a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMG1P
+XMG2N g2 ph2_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMG1N
+XCG2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as XCG1
 xg2_detect g2 vss vss vdd vdd ph2_fb sky130_fd_sc_hd__inv_1
 cph2_fb ph2_fb vss 2f
 
@@ -46,9 +46,9 @@ cph2_fb ph2_fb vss 2f
 * the non-overlap gap instead of discharging a floating xo
 xph2_invert ph2_int vss vss vdd vdd ph2_n sky130_fd_sc_hd__inv_1
 cph2_n ph2_n vss 1f
-XMSS sa ln vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN sw ph2_n sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP sw ph2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSS sa ln vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMLN
+XMSN sw ph2_n sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMG1N
+XMSP sw ph2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMG1P
 XCS sw vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ about 100 ff, gap plus 4.4 ns (ff) to gap plus 8 ns (ss)
 xsense_detect sw vss vss vdd vdd sense_end sky130_fd_sc_hd__inv_1
 csense_end sense_end vss 2f

@@ -87,7 +87,7 @@ a run. The six points are tt, ss and ff, each at -40 C and 85 C.
 | supply_step | ≤ 1% of A | 5.1% to 8.4% | supply_step, six points | missed |
 | comparator_offset (3 sigma about the mean) | ±5% of A | 1.78% (tt), 2.10% (ss), 1.85% (ff) over the 79 runs that gave a figure | comparator, 30 samples each | 11 runs without a figure |
 | clock_20mhz (stretch) | ≤ 5% | 0.76% | loop20, tt 27 C | met |
-| code_timing (project row) | 0 | 0, but 3 at tt -40 C and 1 at ff 85 C | loop, six points | missed |
+| code_timing (project row) | 0 | 0 to 3 (3 at tt -40 C, 1 at ff 85 C) | loop, six points | missed |
 | code_hold (project row) | 0 | 0 | norm, six points | met |
 | clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.26 ns worst | clkgen, ff 85 C | met |
 | norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | met |
