@@ -399,3 +399,84 @@ instead of 0.8) and settling (no figure) at 1.62 V, while the crossing at 1.98 V
 1.39%, settling 32.4 ns, extracted core). The misses at the slow corner are therefore a matter of
 headroom at the low supply, most likely the mirror's cascodes at the j nodes for positive inputs.
 This has not been traced further yet.
+
+Starved routes at the slow corner
+---------------------------------
+slope at ss 1.62 V -40 C read every positive input 2.1% to 3.3% low, on the schematic (2.83%) as
+well as on the extracted core (3.25%). Node voltages saved in a copy of the schematic deck showed
+xo at 0.91 V while the dump it was routed to sat at 0.75 V: the route's 1 um nfet_01v8_lvt half
+has little drive with its source that high at ss -40 C, and the pfet half none, so cell 2 delivered
+its held current 0.16 V above the cells' input level, where its output conductance costs about
+2.7% of A. The loop's xin routes sit at the same level. Attempts (slope, ss -40 C, extracted):
+
+1. The nfet halves of the xo and bo routes to xin and to the dump at 4 um: 1.69%, with 1.15% at
+   tt 27 C, 1.17% at tt -40 C, 1.48% at ss 85 C, 0.89% at ff -40 C and 1.65% at ff 85 C. Kept.
+2. The same four at 8 um: 1.76%. The remaining loss is elsewhere, so 4 um stays.
+
+The settling floor was the ncas line
+------------------------------------
+With the routes at 4 um, settling at ss gave 45.1 ns at -40 C (cell 2's xo 0.46% of A from settled
+after its longest window) and 38.4 ns at 85 C, still on the floor of about 0.5% of A noted above.
+In a copy of the ss -40 C deck with every bias line buffered by an ideal unity-gain source from
+kimzo_bias, cell 2 settled to 0.01% of A and the figure became 26.7 ns, so the floor was the bias
+lines' memory of earlier currents. Buffering one line at a time gave 35.4 ns for ncas alone,
+43.5 ns for pbias alone and no figure for pcas alone. ncas came from a quarter-width diode at
+10 uA, about 16 kohm behind 1.6 pF, and every n cascode's source kicks it with the signal. Its
+generator now runs at 40 uA (four p units into a diode of one n unit's width, the same current
+density and so the same level), a quarter of the impedance: settling at ss gives 37.9 ns at
+-40 C and 25.1 ns at 85 C (extracted core). This costs 30 uA of supply current.
+
+The comparator bench, cut to the sense node's loads
+----------------------------------------------------
+The comparator bench took about 44 CPU-seconds a run (90 runs), mostly in kimzo_clkgen's time
+points. Its phases now come from ideal sources with each line's half-supply crossings from the
+clkgen bench at ff 85 C, the corner with the shortest sense window (benches/lib/phases.sp), and
+a run takes about 15 s. Failures met on the way (comparator, schematic):
+
+1. With every line switching at the same instant on 0.2 ns ramps, cell 2 held 4.2% of A more than
+   it was given at ff, so no up ramp started below the threshold. With each line's own crossing
+   (ph2b rises 0.03 ns before ph2 falls, ph1s opens 0.06 ns after) and 0.17 ns ramps the held
+   error at ff was -0.35% of A, as with kimzo_clkgen. Cell 2's held current depends on the order
+   of its switch and dummy edges within tens of ps; kimzo_clkgen keeps that order at every corner
+   the clkgen bench runs, and it is not otherwise guarded.
+2. 11 of the 90 runs gave no figure because the held reading jumped by 1% to 3% of A in single
+   periods. The reading is taken at the end of ph1, when xo flows into xin, and the ±A steering
+   moved xin by about 20 mV through the 2 kohm stand-in for cell 1, so the reading followed the
+   decision. The stand-in is now 20 ohm, and every run gives a figure.
+3. Reading the held current inside the sense window instead gave a reading 30% short of the step,
+   since part of cell 2's current charges xo while the sense node integrates. Not kept.
+
+Integration options do not buy CPU time
+---------------------------------------
+A 20-cycle copy of the loop deck at tt 27 C (extracted core, four runs side by side) took
+152 CPU-seconds with gear integration, 98 s with the trapezoidal rule and 120 s with gear and
+bypass=1, and 145 s with the schematic core. The trapezoidal run read a map error of 4.84% with a
+code error, and the bypass run 1.45%, against 0.71% with gear, so neither was kept: the loop's
+cost is the BSIM4 evaluation of about 1,300 transistors at every step, with the 0.5 ns maximum step
+setting about 60% of the steps and the clock and latch edges the rest.
+
+The flip-flop flips were KLU's pivoting
+---------------------------------------
+A 20-cycle copy of the loop deck at tt 27 C (extracted core) gave one code error, and the same run
+with ngspice's own sparse solver in place of KLU gave none, at 1.6 times the CPU time. Saving the
+nodes of the D1 register (a kit dfrtp_1) in a copy of the KLU run showed its slave latch
+(a_1108_47# and a_1283_21#) solved from 1.8 V and 0 V into the opposite state between two time
+points 9 ns after the rising clock edge, as the three comparators latched, while its clock, reset,
+D input and master nodes stood still. The same deck with pivrel=0.1 flipped at the same instant,
+and with pivrel=0.5 it did not flip in the 20 cycles, with the same number of time points.
+Attempts on code_timing:
+
+1. A 0.25 ns maximum step (loop, tt -40 C, schematic, 52 cycles): no code error, at about twice the
+   CPU time of the loop (time step and the kit flip-flops, above). Not kept.
+2. The sparse solver (20 cycles, tt 27 C, extracted): no code error, at 1.6 times the CPU time. Not
+   kept.
+3. pivrel=0.5 with KLU, set once in the [spice] options of both sign-off configurations: no code
+   error in the 20 cycles, at the same CPU time. The 100-cycle loops at the six points (extracted
+   core, with the 4 um routes and the 40 uA ncas line) still gave 1 code error at tt 85 C, 2 at
+   ff -40 C and 2 at ff 85 C, and none at tt -40 C or at ss. Before this change the same loops had
+   given 1 at tt -40 C and 1 at ff 85 C. The setting is kept, since it removes one known flip and
+   costs nothing, but it is not a cure.
+
+After these three attempts code_timing stays unmet in signoff/pending. Every flip examined was a
+slave latch solved into its other state within one time point while its own inputs stood still,
+which a physical latch does not do; the 0.25 ns step cures it but does not fit the CPU budget.

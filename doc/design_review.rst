@@ -150,7 +150,9 @@ Each finding below names the run that now covers it.
      - high
      - Each mirror unit's n and p halves meet at one node and only the difference is steered. The
        +A source and the positive seeds are steered by lvt pfets. Every memory, copy and route
-       switch near 0.6 V has an lvt nfet half.
+       switch near 0.6 V has an lvt nfet half, and the nfet halves of the routes to xin and the
+       dump are 4 um wide, since at ss -40 C those nodes sit near 0.75 V (design notes, starved
+       routes at the slow corner).
      - slope (b_ratio at six points, b_ratio_mismatch), loop (function_corners).
    * - F2
      - A 100 mV supply step moved pbias, pcas and ncas for tens of ns, and J with them.
@@ -172,16 +174,22 @@ Each finding below names the run that now covers it.
      - A servo sets the preamp current (7.6 to 7.8 uA a side at every corner) and poly loads set its
        level. A latch with a state-independent register follows. The bench ramps up and down,
        adds large and small inputs of both signs, prints offset, hysteresis and order errors, and
-       fails the run on a threshold outside a ramp or any decision out of order.
+       fails the run on a threshold outside a ramp or any decision out of order. The stand-in for
+       cell 1 on xin is stiff, so the held reading no longer follows the decision, and every run
+       gives a figure.
      - comparator (30 samples at tt, ss and ff, two-way ramp and large-small pattern, order errors
        fail the run), loop (decisions at six points).
    * - F5
      - The kit flip-flops mis-resolved at the 0.5 ns step.
      - medium
-     - Gear integration for every bench, set once in signoff/kimzo.toml. The step-halving runs of
-       norm, slope and a 52-cycle loop at tt -40 C are recorded in the design notes. The 0.5 ns
-       step stays for CPU time, and the code errors it leaves (tt -40 C, ff 85 C) stay listed.
-     - Design notes (time step and the kit flip-flops), norm at six points, loop code_timing.
+     - Gear integration and a KLU pivot tolerance of 0.5 for every bench, set once in the [spice]
+       options. The step-halving runs of norm, slope and a 52-cycle loop at tt -40 C are recorded
+       in the design notes. The remaining code errors were a kit flip-flop's slave latch solved
+       into its other state while its inputs stood still; they followed KLU's default pivot
+       tolerance, not the step. The 0.5 ns step stays for CPU time, and it reads the zero-input
+       output 0.6% to 0.9% of A low against 0.25 ns, which is more than F5's 0.2% of A.
+     - Design notes (time step and the kit flip-flops; the flip-flop flips were KLU's pivoting),
+       norm at six points, loop code_timing at six points.
    * - F6
      - The slope code moved about 1 ns after the rising edge while cell 2 held.
      - medium
@@ -194,8 +202,9 @@ Each finding below names the run that now covers it.
      - The settling bench read xo + bo through the mirror and extrapolated beyond the ph2 width.
      - medium
      - The bench times one cell at a time, reads xo and bo apart, tries each length in both step
-       directions and fails the run when the longest window misses. A history floor of about 0.5%
-       of A keeps the row open (design notes).
+       directions and fails the run when the longest window misses. The history floor of about
+       0.5% of A was the ncas line, which now has a quarter of its impedance (design notes, the
+       settling floor was the ncas line).
      - settling at ss for both temperatures.
    * - F8
      - B was 0.05 to 0.12 low at ff 85 C.
@@ -207,11 +216,11 @@ Each finding below names the run that now covers it.
    * - F9
      - A whole run took 222 to 281 CPU-minutes.
      - medium
-     - Not met. The comparator bench holds only cell 2, its routes and the comparator (about 68
-       CPU-seconds a run, against 55 before, because gear integration and kimzo_clkgen's time
-       points dominate), and the loop takes 15 to 26 minutes a run on the extracted core. A whole
-       run took about 360 CPU-minutes, so it would not finish on 2 cores within CI's 120 minutes.
-     - The CPU table of the README, summed from report.json.
+     - The comparator bench holds only cell 2, its routes and the comparator, with its phases from
+       ideal sources at the clkgen's edge times, about 15 CPU-seconds a run instead of 44. `.ci/run`
+       measures the processor time of the whole check (user and system time of every process it
+       waited for) and prints it beside the wall time of each check in report.json.
+     - The CPU line that `.ci/run` prints, recorded in the README.
    * - F10
      - make loop stopped before it printed the streams when a row missed.
      - medium

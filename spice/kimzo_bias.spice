@@ -12,8 +12,8 @@ XMPA pst pst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 
 * ncas
 * quarter-width diode: vt plus twice the unit overdrive
-XMPB ncas pst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p unit
-XMNB ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width sets ncas near vt plus twice the overdrive
+XMPB ncas pst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four p units, 40 ua: a quarter of the line's impedance, so the cascodes' signal kicks leave no history
+XMNB ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of four units' width sets ncas near vt plus twice the overdrive
 XCNC1 vss ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.6 pf with XCNC2 against the switched drains under the n cascodes
 XCNC2 vss ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCNB1
 
