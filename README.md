@@ -65,41 +65,43 @@ dout on the rising edge of clk.
 
 ## Results
 
-Figures are from the whole `signoff run` of commit 04269a3 in a clean clone (CI's own script, empty
-HOME). kimzo_core is simulated from its extracted layout (capacitance only) in every bench, and
-every other block from its schematic with junction areas and estimated wire loads. The limits are
-the specification's, and the full table with every corner is build/signoff/kimzo/spec/table.md after
-a run. The six points are tt, ss and ff, each at -40 C and 85 C.
+Figures are from the whole `.ci/run` of commit 81af267 in a clean clone with an empty HOME; the
+pending list and documents are all that changed after it, and the run of the next commit (below)
+repeats the same deterministic benches. kimzo_core is simulated from its extracted layout
+(capacitance only) in every bench, and every other block from its schematic with junction areas
+and estimated wire loads. The limits are the specification's, and the full table with every corner
+is build/signoff/kimzo/spec/table.md after a run. The six points are tt, ss and ff, each at -40 C
+and 85 C.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_typical: map error, three channels | ≤ 5% | 0.74% | loop, tt 27 C | met |
-| function_corners: map error | ≤ 5% | 0.66% to 1.48% | loop, six points | met |
+| function_typical: map error, three channels | ≤ 5% | 0.61% | loop, tt 27 C | met |
+| function_corners: map error | ≤ 5% | 0.58% to 1.08% | loop, six points | met |
 | decisions | 0 | 0 | loop, six points | met |
-| streams_distinct | ≥ 20 | 43 to 54 | loop, six points | met |
-| x_bound: peak X over A | ≤ 1.12 | 0.96 to 1.09 | loop, six points | met |
-| x_bound_mismatch | ≤ 1.12 | 0.99 to 1.05 | loop, tt, 4 samples | met |
-| bits_toggle | ≥ 1 | 69 to 75 | loop, six points | met |
-| power | ≤ 2.7 mW | 1.20 mW | loop, tt 27 C | met |
-| b_ratio: worst B error | ≤ 3% | 1.41% to 3.25% | slope, six points | missed at ss -40 C |
-| b_ratio_mismatch | ≤ 3% | 1.05% to 2.03% | slope, tt, 10 samples | met |
-| settling | ≤ 45 ns | 45.5 ns at 85 C, no figure at -40 C | settling, ss | missed |
-| supply_step | ≤ 1% of A | 5.1% to 8.4% | supply_step, six points | missed |
-| comparator_offset (3 sigma about the mean) | ±5% of A | 1.78% (tt), 2.10% (ss), 1.85% (ff) over the 79 runs that gave a figure | comparator, 30 samples each | 11 runs without a figure |
-| clock_20mhz (stretch) | ≤ 5% | 0.76% | loop20, tt 27 C | met |
-| code_timing (project row) | 0 | 0 to 3 (3 at tt -40 C, 1 at ff 85 C) | loop, six points | missed |
+| streams_distinct | ≥ 20 | 41 to 53 | loop, six points | met |
+| x_bound: peak X over A | ≤ 1.12 | 0.98 to 1.00 | loop, six points | met |
+| x_bound_mismatch | ≤ 1.12 | 1.01 to 1.03 | loop, tt, 4 samples | met |
+| bits_toggle | ≥ 1 | 67 to 73 | loop, six points | met |
+| power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | met |
+| b_ratio: worst B error | ≤ 3% | 0.87% to 2.28% | slope, six points | met |
+| b_ratio_mismatch | ≤ 3% | 0.98% to 1.61% | slope, tt, 10 samples | met |
+| settling | ≤ 45 ns | 36.3 ns (-40 C), 25.1 ns (85 C) | settling, ss | met |
+| supply_step | ≤ 1% of A | 5.50% to 8.62% | supply_step, six points | missed |
+| comparator_offset (3 sigma about the mean) | ±5% of A | -0.49% to 2.15% (tt), 0.79% to 2.98% (ss), -0.94% to 2.15% (ff) | comparator, 30 samples each, every run with a figure | met |
+| clock_20mhz (stretch) | ≤ 5% | 0.62% | loop20, tt 27 C | met |
+| code_timing (project row) | 0 | 0 to 2 (1 at tt 85 C, 2 at ff -40 C and ff 85 C) | loop, six points | missed |
 | code_hold (project row) | 0 | 0 | norm, six points | met |
 | clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.26 ns worst | clkgen, ff 85 C | met |
-| norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | met |
+| norm_code, norm_reset, clock_modes (project rows) | 0 | 0 | norm and clkgen, six points | met |
 
-The map error with mismatch is 1.14% to 3.25% (loop, tt, 4 samples), against 0.74% nominal, and
-the output at zero input of the slope bench is 1.7% to 6.4% of A over its 10 mismatch samples.
-The bias lines stay within 0.12 mV (pbias), 3.9 mV (pcas) and 5.9 mV (ncas) of their levels in
-the supply step. The four missed rows stand in signoff/pending with their reasons, and
-doc/design_notes.rst records the causes found and the attempts made. The code_timing misses are a
-numerical flip of a kit flip-flop at the 0.5 ns time step (design notes, time step and the kit
-flip-flops). The comparator runs without a figure fail the ramp check of kimzomeas.comparator,
-because the held reading on the ramp jumps by 1% to 3% of A in single periods.
+The map error with mismatch is 1.18% to 3.27% (loop, tt, 4 samples), against 0.61% nominal. The
+two missed rows stand in signoff/pending with their figures, and doc/design_notes.rst records the
+causes found and three attempts on each. The supply step couples to the held gates through the
+switches' pfet junctions and the nfet dummy, which is on with its gate at vdd in hold. The
+code_timing misses are a kit flip-flop's slave latch solved into its other state within one time
+point while its inputs stand still, which a 0.25 ns step cures at a CPU cost the budget does not
+allow. The comparator bench takes its phases from ideal sources at the clkgen bench's edge times
+(ff 85 C, the shortest sense window), so its figures do not include kimzo_clkgen's own skews.
 
 ![Return map at tt](doc/return_map_tt.png)
 
@@ -170,30 +172,32 @@ built, with its reason and best figure.
 
 signoff/kimzo_core.toml judges the drawn core alone: DRC in the kit's KLayout deck and in Magic,
 LVS, capacitance extraction, its planted layout fault (caught by LVS) and its B error at tt
-(1.99%, slope, extracted). It passed (SIGNOFF PASS, 2 minutes) on the same clean clone.
+(slope, extracted).
 
-CPU time of the whole `signoff run signoff/kimzo.toml` above, on 8 cores (55 minutes of wall time
-for the spec check, 3293 s in report.json). report.json gives each check's wall time only, so the
-CPU minutes below are summed from the start and end times of each run folder under
-build/signoff/kimzo/spec:
+`.ci/run` prints the processor time of the whole check (user and system time of every process
+that `make check` waited for, from getrusage) beside the wall time of each check in report.json,
+which gives wall time only. In the run of commit 81af267 on this 8-core machine the tests and
+`signoff run signoff/kimzo.toml` took 202.0 CPU-minutes in 33.4 minutes of wall time (33.2 minutes
+for the checks in report.json); that run stopped before kimzo_core.toml, which takes about
+3 CPU-minutes. The run folders under build/signoff/kimzo/spec give the share of each bench:
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
+| Bench | Runs | CPU minutes (run-folder times) | Longest run, minutes |
 |---|---|---|---|
-| loop | 11 | 206.4 | 26.3 |
-| loop20 | 1 | 13.4 | 13.4 |
-| slope | 16 | 33.7 | 2.7 |
-| settling | 2 | 1.9 | 1.0 |
-| supply_step | 6 | 3.9 | 0.9 |
-| comparator | 90 | 88.5 | 1.4 |
-| clkgen | 6 | 2.3 | 0.4 |
-| norm | 6 | 0.5 | 0.1 |
-| sum | 138 | 350.6 | |
+| loop | 11 | 129.8 | 16.2 |
+| loop20 | 1 | 9.6 | 9.6 |
+| slope | 16 | 26.3 | 2.1 |
+| settling | 2 | 1.6 | 0.9 |
+| supply_step | 6 | 3.3 | 0.7 |
+| comparator | 90 | 27.8 | 0.3 |
+| clkgen | 6 | 2.0 | 0.3 |
+| norm | 6 | 0.4 | 0.1 |
+| sum | 138 | 200.8 | |
 
-The planted fault (six norm runs) took 14 s and kimzo_core.toml about 2 CPU-minutes. The whole
-`.ci/run` therefore takes about 353 CPU-minutes, against the budget of 200. It fits CI's 120 minutes
-on 8 cores, but not on a 2-core machine. The loop on the extracted core (15 to 26 minutes a run,
-mostly BSIM4 evaluation of about 1,300 transistors) and the comparator bench (about 1 minute a run,
-90 runs) are the two costs to cut.
+The whole `.ci/run` therefore takes about 205 CPU-minutes, against the budget of 200, so the
+budget is missed by about 5 CPU-minutes (F9 of the review). Loop runs took 10.4 to 16.2
+CPU-minutes (median 11.4) in the whole run and 11.8 to 12.9 when run three at a time, so the sum
+depends little on how many runs share the machine; a 2-core machine has not been tried. The loop
+(eleven runs of about 1,300 transistors at every time point) is 64% of the total.
 
 ## Not built yet
 
