@@ -219,9 +219,9 @@ Each finding below names the run that now covers it.
      - The comparator bench holds only cell 2, its routes and the comparator, with its phases from
        ideal sources at the clkgen's edge times, about 15 CPU-seconds a run instead of 44. `.ci/run`
        measures the processor time of the whole check (user and system time of every process it
-       waited for) and prints it beside the wall time of each check in report.json. Not met: the
-       whole run takes about 205 CPU-minutes (202 for the tests and kimzo.toml, about 3 for
-       kimzo_core.toml), 5 over the budget, and the loop's eleven runs are 130 of them.
+       waited for) and prints it beside the wall time of each check in report.json. Not met: two
+       whole runs took 202 CPU-minutes (without kimzo_core.toml) and 221.7 CPU-minutes, and the
+       loop's eleven runs are about 64% of that.
      - The CPU line that `.ci/run` prints, recorded in the README.
    * - F10
      - make loop stopped before it printed the streams when a row missed.

@@ -176,28 +176,28 @@ LVS, capacitance extraction, its planted layout fault (caught by LVS) and its B 
 
 `.ci/run` prints the processor time of the whole check (user and system time of every process
 that `make check` waited for, from getrusage) beside the wall time of each check in report.json,
-which gives wall time only. In the run of commit 81af267 on this 8-core machine the tests and
-`signoff run signoff/kimzo.toml` took 202.0 CPU-minutes in 33.4 minutes of wall time (33.2 minutes
-for the checks in report.json); that run stopped before kimzo_core.toml, which takes about
-3 CPU-minutes. The run folders under build/signoff/kimzo/spec give the share of each bench:
+which gives wall time only. The whole `.ci/run` of commit 56c95a8 (clean clone, empty HOME, this
+8-core machine) ended in SIGNOFF OPEN for kimzo.toml, with the same figures as the run of 81af267
+above, and SIGNOFF PASS for kimzo_core.toml. It took 221.7 CPU-minutes in 41.5 minutes of wall time
+(39.1 minutes for kimzo.toml's checks and 2.3 for kimzo_core.toml's in report.json); the run of
+81af267 had taken 202.0 CPU-minutes for the same benches without kimzo_core.toml. The run folders
+of the 56c95a8 run give the share of each bench:
 
-| Bench | Runs | CPU minutes (run-folder times) | Longest run, minutes |
-|---|---|---|---|
-| loop | 11 | 129.8 | 16.2 |
-| loop20 | 1 | 9.6 | 9.6 |
-| slope | 16 | 26.3 | 2.1 |
-| settling | 2 | 1.6 | 0.9 |
-| supply_step | 6 | 3.3 | 0.7 |
-| comparator | 90 | 27.8 | 0.3 |
-| clkgen | 6 | 2.0 | 0.3 |
-| norm | 6 | 0.4 | 0.1 |
-| sum | 138 | 200.8 | |
+| Bench | Runs | CPU minutes (run-folder times) |
+|---|---|---|
+| loop | 11 | 140.5 |
+| loop20 | 1 | 13.8 |
+| slope | 16 | 26.8 |
+| settling | 2 | 1.6 |
+| supply_step | 6 | 3.7 |
+| comparator | 90 | 29.2 |
+| clkgen | 6 | 2.1 |
+| norm | 6 | 0.4 |
+| sum | 138 | 218.1 |
 
-The whole `.ci/run` therefore takes about 205 CPU-minutes, against the budget of 200, so the
-budget is missed by about 5 CPU-minutes (F9 of the review). Loop runs took 10.4 to 16.2
-CPU-minutes (median 11.4) in the whole run and 11.8 to 12.9 when run three at a time, so the sum
-depends little on how many runs share the machine; a 2-core machine has not been tried. The loop
-(eleven runs of about 1,300 transistors at every time point) is 64% of the total.
+The budget of 200 CPU-minutes is missed by 2 to 22 CPU-minutes between two runs of the same benches
+(F9 of the review, not met); a 2-core machine has not been tried. The loop (eleven runs of about
+1,300 transistors at every time point) is about 64% of the total and is the cost to cut next.
 
 ## Not built yet
 
