@@ -39,7 +39,6 @@ let sg_xi = v(xo) - v(xin)
 let sg_xd = v(xo) - v(dump)
 let ixo = (@m.xsteer.xmxsn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xsteer.xmxsp.msky130_fd_pr__pfet_01v8[id]) * sg_xs / (abs(sg_xs) + 1e-7) + (@m.xsteer.xmxin.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xsteer.xmxip.msky130_fd_pr__pfet_01v8[id]) * sg_xi / (abs(sg_xi) + 1e-7) + (@m.xsteer.xmxdn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xsteer.xmxdp.msky130_fd_pr__pfet_01v8[id]) * sg_xd / (abs(sg_xd) + 1e-7)
 let ph1 = v(ph1)
-
 let dout = v(dout)
 let vdd = v(vdd)
 set wr_singlescale

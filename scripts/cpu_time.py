@@ -12,7 +12,6 @@ import time
 from pathlib import Path
 
 
-
 def main():
     if len(sys.argv) < 2:
         sys.exit("usage: cpu_time.py COMMAND [ARGUMENT ...]")

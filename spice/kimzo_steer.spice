@@ -5,15 +5,15 @@
 * every route has its drain on the xo side, so the sum of their drain currents is x
 XMXSN xo ph1s sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: about 1.5 kohm at ss -40 C
 XMXSP xo ph1sb sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, as the comparator's dummies assume
-XMXIN xo trk xin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C a 1 um lvt half dropped 0.16 V at the dump's 0.75 V
+XMXIN xo trk xin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C xin and the dump sit near 0.75 V, where a 1 um lvt half dropped 0.16 V
 XMXIP xo trkb xin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet half of the route, minimum charge
-XMXDN xo rsk dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C a 1 um lvt half dropped 0.16 V at the dump's 0.75 V
+XMXDN xo rsk dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C xin and the dump sit near 0.75 V, where a 1 um lvt half dropped 0.16 V
 XMXDP xo rskb dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMXIP
 
 * bo routes
-XMBIN bo trk xin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C a 1 um lvt half dropped 0.16 V at the dump's 0.75 V
+XMBIN bo trk xin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C xin and the dump sit near 0.75 V, where a 1 um lvt half dropped 0.16 V
 XMBIP bo trkb xin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMXIP
-XMBDN bo trkb dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C a 1 um lvt half dropped 0.16 V at the dump's 0.75 V
+XMBDN bo trkb dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: at ss -40 C xin and the dump sit near 0.75 V, where a 1 um lvt half dropped 0.16 V
 XMBDP bo trk dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMXIP
 
 * steering decode
