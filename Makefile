@@ -5,7 +5,7 @@ CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop deps decks test signoff check sim crossings plots clean layout layout-plot
+.PHONY: all loop deps decks test signoff check sim crossings plots clean layout layout-plot noise stream-attempts
 
 all: decks test
 
@@ -21,7 +21,7 @@ loop: deps decks layout
 	exit $$status
 
 deps:
-	$(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
 
 decks: benches/settling.sp
 
@@ -62,6 +62,15 @@ crossings: decks layout
 clean:
 	rm -rf build .pytest_cache
 
-# datasheet plot from the last whole run (needs matplotlib)
+# noise estimate from .noise at fixed operating points, outside CI
+noise:
+	$(PYTHON) scripts/noise_estimate.py
+
+# the model's streams for the recorded attempts on the ones and transition rows, outside CI
+stream-attempts:
+	$(PYTHON) scripts/stream_attempts.py
+
+# datasheet plots from the last whole run (needs matplotlib)
 plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py build/signoff/kimzo/spec doc
 	PYTHONPATH=. $(PYTHON) scripts/plot_return_map.py --title "loop, tt 27 C, extracted core: three channels, 100 cycles" build/signoff/kimzo/spec/loop/tt/loop.dat doc/return_map_tt.png

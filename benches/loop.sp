@@ -1,7 +1,7 @@
 kimzo loop: three channels and the normalizer, 100 cycles at 10 MHz from reset
 
-.param period=100n clk_delay=0 rst_release=475n
-.param tstart=700n cycles=100
+.param period=100n clk_delay=0 rst_release=275n
+.param tstart=500n cycles=100
 .include $ROOT/benches/lib/supply.sp
 .include $ROOT/benches/lib/clock.sp
 

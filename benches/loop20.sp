@@ -1,7 +1,7 @@
-kimzo loop20: three channels and the normalizer, 100 cycles at 20 MHz from reset
+kimzo loop20: three channels and the normalizer, 50 cycles at 20 MHz from reset
 
-.param period=50n clk_delay=0 rst_release=237n
-.param tstart=350n cycles=100
+.param period=50n clk_delay=0 rst_release=137n
+.param tstart=250n cycles=50
 .include $ROOT/benches/lib/supply.sp
 .include $ROOT/benches/lib/clock.sp
 

@@ -5,12 +5,12 @@ kimzo slope: xo + bo against the held input for each slope code
 .include $ROOT/benches/lib/clock.sp
 .include $ROOT/benches/lib/channel.sp
 
-* four codes, each at +0.6 a, zero and -0.6 a for four periods
-Iin 0 tin PWL(0 0 300n 0 301n 6u 700n 6u 701n 0 1100n 0 1101n -6u 1500n -6u 1501n 6u 1900n 6u 1901n 0 2300n 0 2301n -6u 2700n -6u 2701n 6u 3100n 6u 3101n 0 3500n 0 3501n -6u 3900n -6u 3901n 6u 4300n 6u 4301n 0 4700n 0 4701n -6u)
-Vd1 d1_src 0 PWL(0 0 2700n 0 2701n {vdd})
-Vd0 d0_src 0 PWL(0 0 1500n 0 1501n {vdd} 2700n {vdd} 2701n 0 3900n 0 3901n {vdd})
+* four codes, each at +0.6 a, zero and -0.6 a for three periods
+Iin 0 tin PWL(0 0 300n 0 301n 6u 600n 6u 601n 0 900n 0 901n -6u 1200n -6u 1201n 6u 1500n 6u 1501n 0 1800n 0 1801n -6u 2100n -6u 2101n 6u 2400n 6u 2401n 0 2700n 0 2701n -6u 3000n -6u 3001n 6u 3300n 6u 3301n 0 3600n 0 3601n -6u)
+Vd1 d1_src 0 PWL(0 0 2100n 0 2101n {vdd})
+Vd0 d0_src 0 PWL(0 0 1200n 0 1201n {vdd} 2100n {vdd} 2101n 0 3000n 0 3001n {vdd})
 
-.tran 0.5n 5100n
+.tran 0.5n 3900n
 
 .control
 run

@@ -480,3 +480,78 @@ Attempts on code_timing:
 After these three attempts code_timing stays unmet in signoff/pending. Every flip examined was a
 slave latch solved into its other state within one time point while its own inputs stood still,
 which a physical latch does not do; the 0.25 ns step cures it but does not fit the CPU budget.
+
+The model of the map
+--------------------
+model/kimzo_map.sv is the real-number model: X(n+1) = B(D)·X(n) - A·s(n) + δ(D) for each channel,
+with B taken apart for positive and negative X, A for each sign of s, the zero-input output δ for
+each code and the held current's supply sensitivity. The model bench takes these from one
+channel's block runs at the corner (reset-mode plateaus of two periods at +0.6 A, zero and -0.6 A
+for each code, two periods at a supply 50 mV closer to 1.8 V, then a released orbit whose steering
+currents give A for each sign). Its one-step agreement is judged on that orbit, 100 cycles with a
+fixed pseudo-random code sequence, with the model stepping from each transistor X(n), D(n) and
+s(n). First runs (signoff sim, model, extracted core): 0.94% of A at tt, 1.48% at ss and 1.10% at
+ff, against the 2% row.
+
+The bench first held the channel with its clock generator, as the slope bench does, and took
+6.3 CPU-minutes for the orbit's run and 2.7 for each run at a comparator offset, so its nine runs
+would have cost about 35 CPU-minutes. The phases now come from ideal sources at the clock
+generator's edge times (benches/lib/phases.sp, as in the comparator bench), with the track window
+steered to rsk in reset and to trk once running, and the plateaus are two periods long, which
+reads within 0.07% of A of a third period. A corner now takes about 4 CPU-minutes in all.
+
+The ones fraction at the lower edge
+-----------------------------------
+With symmetric steering the model's streams gave ones fractions of 0.446 to 0.505 over tt, ss and
+ff at comparator offsets of -5% and +5% of A (model bench, extracted core), so the ones row missed
+at -5% at every corner, as the ideal equations had foreseen. The steering was made deliberately
+asymmetric:
+
+1. The -a sink 5% stronger (XMAN w=4.2). The ones fraction fell to 0.432 at tt and -5%, because
+   s = +1 subtracts the sink's current, so a stronger sink pushes X negative. A sign slip, undone.
+2. The +a source 5% stronger (XMAP w=8.4, 10.5 uA). The ones fraction is 0.466 to 0.525 over the
+   three corners and both offsets (model bench at tt, ss and ff, extracted core), and the row is
+   met. Its cost is map error: the loop's map error is judged against one A, the mean of both
+   signs, so the 2.5% of A on each side adds to it. loop20 at tt read 1.97% of A against 0.62%
+   before (extracted core). Peak X moves by about 3% of A.
+
+The transition fraction
+-----------------------
+Every stream of the model makes transitions in 0.736 to 0.750 of its bits at every corner and
+offset, against the window of 0.46 to 0.54. The map's sign stream is anti-persistent: for
+0 < X(n) < A/B the next X is negative, and A/B is at least 0.55 A for every code. Three attempts,
+each an iteration of the model with the parameters of tests/cases (scripts/stream_attempts.py,
+make stream-attempts), all at tt, ss and ff and offsets of -5% and +5% of A:
+
+1. The 5% steering asymmetry of the ones row: 0.736 to 0.748. It leaves the transitions alone.
+2. Every second decision delivered, the map clocked at 20 MHz with the normalizer taking every
+   decision: 0.495 to 0.517 with the asymmetry, ones 0.461 to 0.524, longest run 17. On the model
+   it meets all three stream rows. Its cost is a 20 MHz clock for the map at every corner, where
+   cell 2 settles in 36 ns at ss -40 C (settling bench, extracted core) against a tracking window
+   of about 21 ns, so the cells would need about twice their bias current (about 0.5 mW more), and
+   a clock input or a doubler at 20 MHz, a change of the IP's ports. Not adopted.
+3. Every third decision delivered: 0.453 to 0.486, below the window at some points, at three
+   times the map clock. Not adopted.
+
+After these attempts transition_fraction stays unmet in signoff/pending, with the model's figure
+of 0.737 to 0.749.
+
+CPU time of the whole run
+-------------------------
+The whole .ci/run of 56c95a8 took 221.7 CPU-minutes against the budget of 200, and the model,
+the test logic, its flow and two more faults add about 25. The loop's eleven runs take about 130
+of it. A 10-cycle copy of the loop deck at tt (extracted core) spends 73% of its time loading
+BSIM4 devices, at 4.4 Newton iterations for each of about 330 time points a cycle.
+
+1. A 1 ns maximum step in place of 0.5 ns (loop, tt -40 C and ff 85 C, extracted core): both runs
+   had used more CPU time than a whole 0.5 ns run when they were stopped after 13 minutes. The
+   edges then take more rejected steps. Not kept.
+2. The comparators' kit delay cells replaced by two inverters each, in a copy of the 10-cycle deck
+   only: 9% fewer Newton iterations and 7% fewer time points. A comparator with a new strobe timing
+   would have to pass its bench and the loop again at every corner. Not done.
+3. KLU's pivrel=0.5 against the default: the same time points and iterations. No gain.
+
+Kept: the slope bench holds each level for three periods instead of four (b_ratio at tt 85 C moved
+from 1.21% to 1.30%), the loop releases its reset 200 ns earlier, the stretch loop at 20 MHz runs
+50 cycles instead of 100, and the model bench runs on ideal phases. The budget is still missed; the
+README records the sum of the last whole run.

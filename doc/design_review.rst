@@ -41,26 +41,28 @@ First review
      - A map offset of 5% of A used up the function rows and the ones window.
      - high
      - Map offset budget of 2% of A at every corner and 2% at 1 sigma of mismatch.
-     - loop at the six corner and temperature points; the model's ones fraction (model not built
-       yet).
+     - loop at the six corner and temperature points; ones_fraction on the model (model bench at
+       tt, ss and ff, comparator offsets of -5% and +5% of A).
    * - R5
      - A part with D forced to 0 could pass the production test on its transition fraction.
      - high
      - The test logic also requires a longest run of at least 3 in each stream, with windows from
        the model.
-     - test_logic (not built yet).
+     - logic_bench (test_logic): the cases with the code forced to 0, at every corner and map
+       offset, must drop the pass flag.
    * - R6
      - The ones fraction fails in the ideal equations with the code applied in the same cycle.
      - medium
      - The code is now registered (see C1), which brings the ideal ones fraction to 0.447 to 0.507.
-       The row stays binding.
-     - model bench at each corner (not built yet).
+       The row stays binding, and the +A source is 5% stronger than the -A sink, which moves the
+       model's ones fraction to 0.466 to 0.525.
+     - ones_fraction (model bench at tt, ss and ff with comparator offsets of -5% and +5% of A).
    * - R7
      - The core benches could not read the held current once the core is drawn.
      - medium
      - Every core bench holds kimzo_steer and kimzo_comp as the next stage and reads currents from
        kimzo_steer's route devices, which stay schematic.
-     - slope, settling and supply_step; the extracted core is not drawn yet.
+     - slope, settling and supply_step on the extracted core.
    * - R8
      - The supply-step budget left out the clock lines.
      - medium
@@ -110,7 +112,7 @@ Second review
        of the force muxes, so D(n + 1) is a function of dout(n). The model and test windows must
        use the same delay.
      - Project row code_timing (loop.code_errors, every cycle's code against the previous cycle's
-       bits) at every corner; ones_fraction on the model (not built yet).
+       bits) at every corner; ones_fraction on the model (model bench).
    * - C2
      - The settling bench timed xo + bo after cell 2 already held, so a cell with tau of 10 ns
        passed.

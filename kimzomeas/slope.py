@@ -11,21 +11,20 @@ SAME_INPUT = 1e-9
 MIN_PERIODS = 3
 
 
-def plateau_ends(inputs, codes):
+def plateau_ends(inputs, codes, min_periods=MIN_PERIODS):
     ends = []
     first = 0
     for i in range(1, len(inputs) + 1):
         if (i == len(inputs) or codes[i] != codes[first]
                 or abs(inputs[i] - inputs[first]) > SAME_INPUT):
-            if i - first >= MIN_PERIODS:
+            if i - first >= min_periods:
                 ends.append(i - 1)
             first = i
     return ends
 
 
-def measure(waves, a):
-    if a <= 0:
-        raise MeasureError("A must be positive")
+def held_levels(waves, min_periods=MIN_PERIODS):
+    """(input, xo + bo) at the end of the last plateau of each code and input sign."""
     times = waves.ends("ph1")
     inputs = waves.at("iin", times)
     out = waves.at("ixo", times) + waves.at("ibo", times)
@@ -33,14 +32,20 @@ def measure(waves, a):
 
     # last period of each plateau, the latest one winning for a repeated level
     held = {}
-    for i in plateau_ends(inputs, codes):
+    for i in plateau_ends(inputs, codes, min_periods):
         sign = 0 if abs(inputs[i]) < SAME_INPUT else int(np.sign(inputs[i]))
         held[codes[i], sign] = (inputs[i], out[i])
     for code in CODES:
         missing = [SIGNS[sign] for sign in SIGNS if (code, sign) not in held]
         if missing:
             raise MeasureError(f"code {code} has no {', '.join(missing)} input plateau")
+    return held
 
+
+def measure(waves, a):
+    if a <= 0:
+        raise MeasureError("A must be positive")
+    held = held_levels(waves)
     slopes = {}
     zeros = {}
     for code in CODES:

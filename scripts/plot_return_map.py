@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--period", type=float, default=1e-7)
-    parser.add_argument("--start", type=float, default=7e-7)
+    parser.add_argument("--start", type=float, default=5e-7)
     parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--title", default="")
     parser.add_argument("file")

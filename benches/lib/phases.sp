@@ -3,8 +3,8 @@
 * the clock's edges, with its 20% to 80% edges of 0.1 ns taken as 0.17 ns ramps. That corner gives
 * the shortest sense window (7.1 ns, against 8.4 ns at tt and 12.3 ns at ss -40 C) and the
 * shortest gaps (2.26 ns), so charge that lands on the sense node is divided by the least
-* integration time. The phases run from t = 0 in the run mode: trk opens after each sense window
-* and rsk stays low. The clock's rising edge is at 0.5 ns and its falling edge at period/2 + 0.5 ns.
+* integration time. The clock's rising edge is at 0.5 ns and its falling edge at
+* period/2 + 0.5 ns.
 .param edge=0.17n
 
 * name, rising and falling crossing of a line that is high inside its period
@@ -23,7 +23,3 @@ Xph2b ph2b 0 kimzo_phase_low fall={period/2+3.206n} rise={period+0.908n} period=
 Xph2 ph2 0 kimzo_phase_high rise={period/2+3.192n} fall={period+0.941n} period={period} vdd={vdd}
 Xph1s ph1s 0 kimzo_phase_high rise=1.001n fall=8.081n period={period} vdd={vdd}
 Xph1sb ph1sb 0 kimzo_phase_low fall=1.030n rise=8.027n period={period} vdd={vdd}
-Xtrk trk 0 kimzo_phase_high rise=8.227n fall={period/2+0.993n} period={period} vdd={vdd}
-Xtrkb trkb 0 kimzo_phase_low fall=8.263n rise={period/2+0.938n} period={period} vdd={vdd}
-Vrsk rsk 0 0
-Vrskb rskb 0 {vdd}

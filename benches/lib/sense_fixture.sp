@@ -7,6 +7,7 @@
 * clkgen's edge times (phases.sp), since kimzo_clkgen's own time points took most of this bench's
 * CPU time; the clkgen is judged by its own bench and in the loop.
 .include $ROOT/benches/lib/phases.sp
+.include $ROOT/benches/lib/phases_run.sp
 Xbias vdd 0 iref pbias pcas ncas kimzo_bias
 Xcell2 vdd 0 xo g2 ph2 ph2b pbias pcas ncas kimzo_memcell
 Xsteer vdd 0 xo bo xin dump sense s sb ph1s ph1sb trk trkb rsk rskb 0 0 0 0 pbias pcas iref ncas kimzo_steer

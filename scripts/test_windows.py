@@ -1,0 +1,209 @@
+"""Writes the windows of the production test logic from the healthy model streams of the case index.
+
+Every count is taken as kimzo_test takes it: over the 20,000 bits of a stream, transitions between
+successive bits, the longest run of equal bits, and for each pair of streams the bits where they
+differ. The count windows lie COUNT_MARGIN outside the extremes of the healthy streams and the
+longest run may exceed its healthy maximum by RUN_MARGIN. The least longest run is RUN_MIN by rule,
+because a slope code forced to 0 keeps every run at 2 or shorter.
+"""
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+INDEX = ROOT / "tests/cases/streams/INDEX.txt"
+HEADER = ROOT / "rtl/kimzo_test_windows.svh"
+
+BITS = 20000
+COUNT_MARGIN = 200
+RUN_MARGIN = 2
+RUN_MIN = 3
+
+STREAMS = ("dout1", "dout2", "dout3")
+PAIRS = ((0, 1), (0, 2), (1, 2))
+VERDICTS = ("pass", "fail")
+ORIGINS = ("model", "derived")
+
+
+class StreamError(Exception):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    verdict: str
+    origin: str
+    path: Path
+    settings: str
+
+    @property
+    def healthy(self):
+        return self.verdict == "pass" and self.origin == "model"
+
+
+def read_stream(path):
+    """Bits of dout1, dout2 and dout3 from a case file whose lines read 'dout3 dout2 dout1'."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StreamError(f"{path}: cannot read ({error})") from error
+    if len(lines) != BITS:
+        raise StreamError(f"{path}: {len(lines)} lines, not {BITS}")
+    for number, line in enumerate(lines, 1):
+        if len(line) != 3 or line.strip("01"):
+            raise StreamError(f"{path}:{number}: {line!r} is not three bits")
+    return tuple([int(line[2 - stream]) for line in lines] for stream in range(3))
+
+
+def write_stream(path, streams):
+    lines = (f"{bit3}{bit2}{bit1}\n" for bit1, bit2, bit3 in zip(*streams))
+    Path(path).write_text("".join(lines))
+
+
+def stream_counts(bits):
+    ones = sum(bits)
+    transitions = sum(1 for previous, bit in zip(bits, bits[1:]) if bit != previous)
+    longest = run = 1
+    for previous, bit in zip(bits, bits[1:]):
+        run = run + 1 if bit == previous else 1
+        longest = max(longest, run)
+    return {"ones": ones, "transitions": transitions, "longest_run": longest}
+
+
+def case_counts(streams):
+    return {
+        "streams": [stream_counts(bits) for bits in streams],
+        "differ": [sum(a != b for a, b in zip(streams[first], streams[second]))
+                   for first, second in PAIRS],
+    }
+
+
+def windows(healthy):
+    """Windows from the counts of the healthy cases, each as returned by case_counts."""
+    if not healthy:
+        raise StreamError("no healthy model case to take windows from")
+    streams = [counts for case in healthy for counts in case["streams"]]
+    ones = [counts["ones"] for counts in streams]
+    transitions = [counts["transitions"] for counts in streams]
+    runs = [counts["longest_run"] for counts in streams]
+    differ = [count for case in healthy for count in case["differ"]]
+    if min(runs) < RUN_MIN:
+        raise StreamError(f"a healthy stream has a longest run of {min(runs)}, below the least "
+                          f"of {RUN_MIN} that the test requires")
+    return {
+        "ONES_MIN": max(0, min(ones) - COUNT_MARGIN),
+        "ONES_MAX": min(BITS, max(ones) + COUNT_MARGIN),
+        "TRANSITIONS_MIN": max(0, min(transitions) - COUNT_MARGIN),
+        "TRANSITIONS_MAX": min(BITS - 1, max(transitions) + COUNT_MARGIN),
+        "RUN_MIN": RUN_MIN,
+        "RUN_MAX": max(runs) + RUN_MARGIN,
+        "DIFFER_MIN": max(0, min(differ) - COUNT_MARGIN),
+    }
+
+
+def misses(counts, limits):
+    """Names the windows that a case's counts fall outside, as kimzo_test judges them."""
+    found = []
+    for stream, each in zip(STREAMS, counts["streams"]):
+        for name, low, high in (("ones", "ONES_MIN", "ONES_MAX"),
+                                ("transitions", "TRANSITIONS_MIN", "TRANSITIONS_MAX"),
+                                ("longest_run", "RUN_MIN", "RUN_MAX")):
+            if not limits[low] <= each[name] <= limits[high]:
+                found.append(f"{stream}.{name}")
+    for (first, second), count in zip(PAIRS, counts["differ"]):
+        if count < limits["DIFFER_MIN"]:
+            found.append(f"{STREAMS[first]}_{STREAMS[second]}.differ")
+    return found
+
+
+def read_index(path=INDEX):
+    """Cases of an index, whose lines read 'name verdict origin file settings' after a first
+    line that says what generated it."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StreamError(f"{path}: cannot read ({error})") from error
+    if not lines or not lines[0].startswith("# generated by"):
+        raise StreamError(f"{path}: the first line does not say what generated it")
+    cases = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split(maxsplit=4)
+        if len(fields) < 4 or fields[1] not in VERDICTS or fields[2] not in ORIGINS:
+            raise StreamError(f"{path}:{number}: unreadable case line {line!r}")
+        settings = fields[4] if len(fields) == 5 else ""
+        cases.append(Case(fields[0], fields[1], fields[2], path.parent / fields[3], settings))
+    names = [case.name for case in cases]
+    if not cases:
+        raise StreamError(f"{path}: no cases")
+    if len(set(names)) != len(names):
+        raise StreamError(f"{path}: a case name is listed twice")
+    return cases
+
+
+def header_text(limits, cases, index):
+    healthy = sum(case.healthy for case in cases)
+    lines = [
+        f"// generated by scripts/test_windows.py from the {healthy} healthy model cases "
+        f"of {index}",
+        f"// count windows lie {COUNT_MARGIN} counts (1% of {BITS} bits) outside the healthy "
+        "extremes, and the",
+        f"// longest run may be {RUN_MARGIN} above the healthy maximum and must be at least "
+        f"{RUN_MIN}",
+        "`ifndef KIMZO_TEST_WINDOWS_SVH",
+        "`define KIMZO_TEST_WINDOWS_SVH",
+    ]
+    lines += [f"`define KIMZO_TEST_{name} {value}" for name, value in limits.items()]
+    lines.append("`endif")
+    return "\n".join(lines) + "\n"
+
+
+def index_windows(index=INDEX):
+    """Reads every case of an index, so that a bad file fails, and returns the cases, the counts
+    of each case by name, the windows and the text of the include file."""
+    cases = read_index(index)
+    counts = {case.name: case_counts(read_stream(case.path)) for case in cases}
+    limits = windows([counts[case.name] for case in cases if case.healthy])
+    index = Path(index).resolve()
+    shown = index.relative_to(ROOT) if index.is_relative_to(ROOT) else index
+    return cases, counts, limits, header_text(limits, cases, shown)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--index", type=Path, default=INDEX)
+    parser.add_argument("--out", type=Path, default=HEADER)
+    parser.add_argument("--check", action="store_true",
+                        help="compare with the written file instead of writing it")
+    args = parser.parse_args()
+
+    try:
+        cases, counts, limits, text = index_windows(args.index)
+    except StreamError as error:
+        sys.exit(f"test_windows: {error}")
+
+    if args.check:
+        if not args.out.is_file() or args.out.read_text() != text:
+            sys.exit(f"test_windows: {args.out} does not hold the windows of {args.index}; "
+                     "run scripts/test_windows.py")
+        print(f"test_windows: {args.out} holds the windows of {args.index}")
+        return
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    for name, value in limits.items():
+        print(f"{name} = {value}")
+    for case in cases:
+        missed = misses(counts[case.name], limits)
+        if (case.verdict == "pass") == bool(missed):
+            print(f"test_windows: {case.name} is listed as {case.verdict} but misses "
+                  f"{', '.join(missed) or 'no window'}", file=sys.stderr)
+    print(f"test_windows: wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
