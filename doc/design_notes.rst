@@ -477,9 +477,9 @@ Attempts on code_timing:
    given 1 at tt -40 C and 1 at ff 85 C. The setting is kept, since it removes one known flip and
    costs nothing, but it is not a cure.
 
-After these three attempts code_timing stays unmet in signoff/pending. Every flip examined was a
-slave latch solved into its other state within one time point while its own inputs stood still,
-which a physical latch does not do; the 0.25 ns step cures it but does not fit the CPU budget.
+After these three attempts code_timing stayed unmet. Every flip examined was a slave latch solved
+into its other state within one time point while its own inputs stood still, which a physical
+latch does not do. A fourth attempt, trtol=1, removed the flips (below).
 
 The model of the map
 --------------------
@@ -555,3 +555,24 @@ Kept: the slope bench holds each level for three periods instead of four (b_rati
 from 1.21% to 1.30%), the loop releases its reset 200 ns earlier, the stretch loop at 20 MHz runs
 50 cycles instead of 100, and the model bench runs on ideal phases. The budget is still missed; the
 README records the sum of the last whole run.
+
+A flip of the run synchronizer cost a whole cycle
+-------------------------------------------------
+The whole run of 5275bb0 missed function_corners at ff 85 C with 6.92% of A (loop, extracted
+core), against 0.69% in the run before. One cycle carried almost all of it: in cycle 22 none of
+the three channels steered, because trk stayed low for the whole of ph1 while rsk tracked the
+seeds. The run synchronizer of kimzo_clkgen (a kit dfrtp_1) had been solved out of its state for
+one cycle, the same numerical flip that made the code errors of code_timing, which that run counted
+12 times over its eleven loops (4 at tt 27 C). A flip in the code registers costs only a code, but a
+flip in the synchronizer costs the cycle's steering, so the flips could no longer be left in
+pending.
+
+The transient's truncation tolerance was tightened to trtol=1 for every bench, in the [spice]
+options of both configurations. The same loop at ff 85 C then read 2.07% of A with no code error,
+and at tt 27 C 1.93% with none (against 4), at 1.8 times the time points of the default
+(64,907 rows against 35,391). This is the fourth attempt on code_timing after the three above, and
+the first that removes the flips without the 0.25 ns step. The six loop points (tt, ss and ff at
+-40 C and 85 C, extracted core, commit 5275bb0 with trtol=1) then gave no code error and map errors
+of 1.58% to 2.13% of A, so code_timing is met and leaves signoff/pending. Its cost lands on the CPU
+budget. The model's parameters in tests/cases, the stream cases and the test windows were made
+again with trtol=1.
