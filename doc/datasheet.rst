@@ -106,8 +106,8 @@ Steering
 The +A source is 5% stronger than the −A sink (10.5 µA against 10 µA). The map's sign stream is
 anti-persistent, and with symmetric steering its ones fraction sits at the lower edge of its window
 when the comparator's offset is −5% of A. The asymmetry moves the model's ones fraction from 0.446
-to 0.505 up to 0.466 to 0.525, at a cost of about 2.5% of A in the map error, which is judged against
-one A for both signs.
+to 0.505 up to 0.465 to 0.526, at a cost in the loop's map error, which is judged against one A
+for both signs: 1.6% to 2.1% of A at the six points against 0.6% to 1.1% with symmetric steering.
 
 Characteristics
 ---------------
@@ -124,21 +124,15 @@ of 30 mismatch samples at each corner.
 .. include:: datasheet_figures.rst
 
 The drawn core alone (signoff/kimzo_core.toml) is clean in DRC (the kit's KLayout deck and Magic)
-and LVS, and its B error on the extracted core at tt is given in the README.
+and LVS, and its B error on the extracted core at tt is 1.06% (slope, in the same whole run).
 
 Rows not met
 ~~~~~~~~~~~~
 
 supply_step
-   A 100 mV supply step in hold moves the held current by 5.5% to 8.6% of A, against 1%. The bias
+   A 100 mV supply step in hold moves the held current by 5.4% to 9.0% of A, against 1%. The bias
    lines track vdd within 0.12 mV. The held gates couple to vdd through the switches' pfet
    junctions and the nfet dummy, which is on with its gate at vdd in hold.
-
-code_timing
-   A few cycles in the 100-cycle loops use a code other than the normalizer's. Each is a kit
-   flip-flop's slave latch solved into its other state within one time point while its inputs
-   stand still, which a 0.25 ns step removes at twice the CPU time. It is a project row, not a
-   row of the specification.
 
 transition_fraction
    Every model stream changes in about 0.74 of its bits, against 0.46 to 0.54. For 0 < X < A/B the
@@ -152,8 +146,8 @@ spectrum_flat (stretch)
 Power and area
 --------------
 
-The supply power at 1.8 V, 27 C and 10 MHz is given by the power row above (loop at tt, extracted
-core). The drawn core, one channel's two memory cells, copy switch and slope mirror, measures
+The supply power at 1.8 V, 27 C and 10 MHz is 1.25 mW (power row above, loop at tt, extracted
+core), 0.70 mA. The drawn core, one channel's two memory cells, copy switch and slope mirror, measures
 116.9 µm × 57.8 µm (6,753 µm²), from the bounding box of build/gds/kimzo_core.gds. The rest of the
 IP is not drawn.
 

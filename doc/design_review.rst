@@ -187,11 +187,13 @@ Each finding below names the run that now covers it.
      - Gear integration and a KLU pivot tolerance of 0.5 for every bench, set once in the [spice]
        options. The step-halving runs of norm, slope and a 52-cycle loop at tt -40 C are recorded
        in the design notes. The remaining code errors were a kit flip-flop's slave latch solved
-       into its other state while its inputs stood still; they followed KLU's default pivot
-       tolerance, not the step. The 0.5 ns step stays for CPU time, and it reads the zero-input
-       output 0.6% to 0.9% of A low against 0.25 ns, which is more than F5's 0.2% of A.
-     - Design notes (time step and the kit flip-flops; the flip-flop flips were KLU's pivoting),
-       norm at six points, loop code_timing at six points.
+       into its other state while its inputs stood still. A truncation tolerance of trtol=1, also
+       set once for every bench, removed them at every loop point (one such flip in the run
+       synchronizer had cost a cycle of steering at ff 85 C). The 0.5 ns step stays for CPU time,
+       and it reads the zero-input output 0.6% to 0.9% of A low against 0.25 ns, which is more
+       than F5's 0.2% of A.
+     - Design notes (time step and the kit flip-flops; the flip-flop flips were KLU's pivoting; a
+       flip of the run synchronizer), norm at six points, loop code_timing at six points.
    * - F6
      - The slope code moved about 1 ns after the rising edge while cell 2 held.
      - medium
@@ -219,12 +221,15 @@ Each finding below names the run that now covers it.
      - A whole run took 222 to 281 CPU-minutes.
      - medium
      - The comparator bench holds only cell 2, its routes and the comparator, with its phases from
-       ideal sources at the clkgen's edge times, about 15 CPU-seconds a run instead of 44. `.ci/run`
-       measures the processor time of the whole check (user and system time of every process it
-       waited for) and prints it beside the wall time of each check in report.json. Not met: two
-       whole runs took 202 CPU-minutes (without kimzo_core.toml) and 221.7 CPU-minutes, and the
-       loop's eleven runs are about 64% of that.
-     - The CPU line that `.ci/run` prints, recorded in the README.
+       ideal sources at the clkgen's edge times, about 15 CPU-seconds a run instead of 44. The slope
+       bench holds each level three periods instead of four, the loop leaves reset 200 ns earlier,
+       the stretch loop at 20 MHz runs 50 cycles, and the model bench runs on ideal phases.
+       `.ci/run` measures the processor time of the whole check (user and system time of every
+       process it waited for). Not met: trtol=1, which stopped the kit flip-flop flips (F5), raised
+       the loop's time points about 1.8 times, and the whole run of f082c99 took 443.4 CPU-minutes
+       on 8 cores, about two thirds of it in the eleven loop runs. A 2-core machine would not finish
+       within 120 minutes.
+     - The CPU line that `.ci/run` prints, recorded in the README; ci_cpu in signoff/pending.
    * - F10
      - make loop stopped before it printed the streams when a row missed.
      - medium

@@ -69,50 +69,60 @@ dout on the rising edge of clk.
 
 ## Results
 
-Figures are from the whole `.ci/run` of commit 81af267 in a clean clone with an empty HOME; the
-pending list and documents are all that changed after it, and the run of the next commit (below)
-repeats the same deterministic benches. kimzo_core is simulated from its extracted layout
-(capacitance only) in every bench, and every other block from its schematic with junction areas
-and estimated wire loads. The limits are the specification's, and the full table with every corner
-is build/signoff/kimzo/spec/table.md after a run. The six points are tt, ss and ff, each at -40 C
-and 85 C.
+Figures are from the whole `.ci/run` of commit f082c99 in a clean clone with an empty HOME, which
+ended in SIGNOFF OPEN for signoff/kimzo.toml (only the rows in signoff/pending missed) and SIGNOFF
+PASS for signoff/kimzo_core.toml. Later commits change only documents, plots and the pending list's
+wording. kimzo_core is simulated from its extracted layout (capacitance only) in every transistor
+bench, and every other block from its schematic with junction areas and estimated wire loads. The
+stream rows come from the real-number model with parameters from block runs on the extracted core.
+doc/datasheet.rst gives every row at every point; the six points are tt, ss and ff at -40 C and
+85 C.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_typical: map error, three channels | ≤ 5% | 0.61% | loop, tt 27 C | met |
-| function_corners: map error | ≤ 5% | 0.58% to 1.08% | loop, six points | met |
+| function_typical: map error, three channels | ≤ 5% | 1.93% | loop, tt 27 C | met |
+| function_corners: map error | ≤ 5% | 1.58% to 2.13% | loop, six points | met |
 | decisions | 0 | 0 | loop, six points | met |
-| streams_distinct | ≥ 20 | 41 to 53 | loop, six points | met |
-| x_bound: peak X over A | ≤ 1.12 | 0.98 to 1.00 | loop, six points | met |
-| x_bound_mismatch | ≤ 1.12 | 1.01 to 1.03 | loop, tt, 4 samples | met |
-| bits_toggle | ≥ 1 | 67 to 73 | loop, six points | met |
+| streams_distinct | ≥ 20 | 40 to 47 | loop, six points | met |
+| x_bound: peak X over A | ≤ 1.12 | 1.01 to 1.04 | loop, six points | met |
+| x_bound_mismatch | ≤ 1.12 | 1.03 to 1.07 | loop, tt, 4 samples | met |
+| bits_toggle | ≥ 1 | 67 to 74 | loop, six points | met |
 | power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | met |
-| b_ratio: worst B error | ≤ 3% | 0.87% to 2.28% | slope, six points | met |
-| b_ratio_mismatch | ≤ 3% | 0.98% to 1.61% | slope, tt, 10 samples | met |
-| settling | ≤ 45 ns | 36.3 ns (-40 C), 25.1 ns (85 C) | settling, ss | met |
-| supply_step | ≤ 1% of A | 5.50% to 8.62% | supply_step, six points | missed |
-| comparator_offset (3 sigma about the mean) | ±5% of A | -0.49% to 2.15% (tt), 0.79% to 2.98% (ss), -0.94% to 2.15% (ff) | comparator, 30 samples each, every run with a figure | met |
-| clock_20mhz (stretch) | ≤ 5% | 0.62% | loop20, tt 27 C | met |
-| code_timing (project row) | 0 | 0 to 2 (1 at tt 85 C, 2 at ff -40 C and ff 85 C) | loop, six points | missed |
-| code_hold (project row) | 0 | 0 | norm, six points | met |
-| clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.26 ns worst | clkgen, ff 85 C | met |
-| norm_code, norm_reset, clock_modes (project rows) | 0 | 0 | norm and clkgen, six points | met |
+| b_ratio: worst B error | ≤ 3% | 0.90% to 1.65% | slope, six points | met |
+| b_ratio_mismatch | ≤ 3% | 0.91% to 1.34% | slope, tt, 10 samples | met |
+| settling | ≤ 45 ns | 36.6 ns (-40 C), 27.4 ns (85 C) | settling, ss | met |
+| supply_step | ≤ 1% of A | 5.39% to 8.99% | supply_step, six points | missed |
+| comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff) | comparator, schematic, 30 samples each | met |
+| model_agreement | ≤ 2% of A | 0.96% (tt), 1.46% (ss), 1.13% (ff) | model | met |
+| longest_run | ≤ 33 | 3 | model, tt, ss, ff at ±5% offset | met |
+| ones_fraction | 0.45 to 0.55 | 0.465 to 0.526 | model, tt, ss, ff at ±5% offset | met |
+| transition_fraction | 0.46 to 0.54 | 0.736 to 0.748 | model, tt, ss, ff at ±5% offset | missed |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | test_logic | met |
+| logic_slack_slow, logic_slack_fast | ≥ 0 ns | 0.668 ns, 0.241 ns | test_flow, 5% derate | met |
+| logic_routed | 0 | 0 | test_flow | met |
+| clock_20mhz (stretch) | ≤ 5% | 1.88% | loop20, tt 27 C, 50 cycles | met |
+| spectrum_flat (stretch) | ≤ 3 dB | 14.3 to 15.9 dB | model | missed |
+| code_timing (project row) | 0 | 0 | loop, six points | met |
+| code_hold, norm_code, norm_reset, clock_modes (project rows) | 0 | 0 | norm and clkgen, six points | met |
+| clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.24 ns worst | clkgen, ff 85 C | met |
+| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.06% | slope, tt, extracted | met |
 
-The map error with mismatch is 1.18% to 3.27% (loop, tt, 4 samples), against 0.61% nominal. The
-two missed rows stand in signoff/pending with their figures, and doc/design_notes.rst records the
-causes found and three attempts on each. The supply step couples to the held gates through the
-switches' pfet junctions and the nfet dummy, which is on with its gate at vdd in hold. The
-code_timing misses are a kit flip-flop's slave latch solved into its other state within one time
-point while its inputs stand still, which a 0.25 ns step cures at a CPU cost the budget does not
-allow. The comparator bench takes its phases from ideal sources at the clkgen bench's edge times
-(ff 85 C, the shortest sense window), so its figures do not include kimzo_clkgen's own skews.
+The map error with mismatch is 2.6% to 3.8% (loop, tt, 4 samples). The +A source is 5% stronger
+than the -A sink, which brings the model's ones fraction from 0.446 up to 0.465 at -5% comparator
+offset and adds about 1% of A to the map error, since the error is judged against one A for both
+signs. The two missed rows stand in signoff/pending with their best figures, and doc/design_notes.rst
+records three attempts on each. The supply step couples to the held gates through the switches'
+pfet junctions and the nfet dummy. The transition fraction misses because the map's sign stream is
+anti-persistent. The comparator bench and the model bench take their phases from ideal sources at
+the clkgen bench's edge times, so their figures do not include kimzo_clkgen's own skews. All four
+planted faults were caught in the same run.
 
 ![Return map at tt](doc/return_map_tt.png)
 
 The return map above is X(n + 1) against X(n) of the three channels in the loop bench at tt and
 27 C (extracted core, the run above), each point coloured by the slope code of its cycle, over the
-ideal map for each code. `make plots` redraws it from the last whole run with
-scripts/plot_return_map.py, which needs matplotlib.
+ideal map for each code. `make plots` redraws it and the datasheet's plots from the last whole run
+with scripts/plot_return_map.py and scripts/plot_datasheet.py, which need matplotlib.
 
 ## Use
 
@@ -128,7 +138,8 @@ The tests, which CI runs, are the measurement scripts' unit tests followed by th
 `make loop` prints its figures and the three streams in every case, and then exits non-zero, with
 a message, when one of the loop's rows missed at tt 27 C. `make sim BENCH=slope CORNER=ss` runs one
 bench at one corner while designing, and `make crossings` runs loop, slope, settling and supply_step
-at the crossings of the ranges (below), outside CI. The benches are plain
+at the crossings of the ranges (below), outside CI. `make noise` runs the noise estimate and
+`make stream-attempts` the model's streams for the attempts on the stream rows, both outside CI. The benches are plain
 ngspice decks in benches/, their shared fixtures are in benches/lib/, and benches/settling.sp is
 generated by benches/settling_gen.py.
 
@@ -180,28 +191,31 @@ LVS, capacitance extraction, its planted layout fault (caught by LVS) and its B 
 
 `.ci/run` prints the processor time of the whole check (user and system time of every process
 that `make check` waited for, from getrusage) beside the wall time of each check in report.json,
-which gives wall time only. The whole `.ci/run` of commit 56c95a8 (clean clone, empty HOME, this
-8-core machine) ended in SIGNOFF OPEN for kimzo.toml, with the same figures as the run of 81af267
-above, and SIGNOFF PASS for kimzo_core.toml. It took 221.7 CPU-minutes in 41.5 minutes of wall time
-(39.1 minutes for kimzo.toml's checks and 2.3 for kimzo_core.toml's in report.json); the run of
-81af267 had taken 202.0 CPU-minutes for the same benches without kimzo_core.toml. The run folders
-of the 56c95a8 run give the share of each bench:
+which gives wall time only. The whole `.ci/run` of commit f082c99 (clean clone, empty HOME, this
+8-core machine) took 443.4 CPU-minutes in 70.4 minutes of wall time (67.2 minutes for
+kimzo.toml's checks and 2.8 for kimzo_core.toml's in report.json). The run folders give the share
+of each bench (wall time of each folder with eight runs side by side, so slower than alone):
 
-| Bench | Runs | CPU minutes (run-folder times) |
+| Bench | Runs | Minutes (run-folder times) |
 |---|---|---|
-| loop | 11 | 140.5 |
-| loop20 | 1 | 13.8 |
-| slope | 16 | 26.8 |
-| settling | 2 | 1.6 |
-| supply_step | 6 | 3.7 |
-| comparator | 90 | 29.2 |
-| clkgen | 6 | 2.1 |
-| norm | 6 | 0.4 |
-| sum | 138 | 218.1 |
+| loop | 11 | 294.6 |
+| loop20 | 1 | 12.5 |
+| slope | 16 | 39.9 |
+| settling | 2 | 3.4 |
+| supply_step | 6 | 6.0 |
+| comparator | 90 | 48.8 |
+| model | 9 | 18.4 |
+| clkgen | 6 | 2.7 |
+| norm | 6 | 0.7 |
+| test_flow | 1 | 4.1 |
+| test_logic | 1 | 0.2 |
+| sum | 149 | 431.2 |
 
-The budget of 200 CPU-minutes is missed by 2 to 22 CPU-minutes between two runs of the same benches
-(F9 of the review, not met); a 2-core machine has not been tried. The loop (eleven runs of about
-1,300 transistors at every time point) is about 64% of the total and is the cost to cut next.
+The budget of 200 CPU-minutes is missed by more than twice (F9 of the review, not met, and listed
+as ci_cpu in signoff/pending). The run of 5275bb0 had taken 221.9 CPU-minutes; trtol=1, which
+stopped the kit flip-flop flips that had cost a cycle of steering at ff 85 C, takes about 1.8 times
+the loop's time points. A 2-core machine would not finish within CI's 120 minutes, and none was
+tried.
 
 ## Model and production test logic
 
