@@ -544,8 +544,9 @@ of it. A 10-cycle copy of the loop deck at tt (extracted core) spends 73% of its
 BSIM4 devices, at 4.4 Newton iterations for each of about 330 time points a cycle.
 
 1. A 1 ns maximum step in place of 0.5 ns (loop, tt -40 C and ff 85 C, extracted core): both runs
-   had used more CPU time than a whole 0.5 ns run when they were stopped after 13 minutes. The
-   edges then take more rejected steps. Not kept.
+   were still unfinished after 13 CPU-minutes each, about what a whole 0.5 ns run takes (10 to 16
+   minutes in the run of 56c95a8), when they were stopped. Their step statistics were not read.
+   Not kept.
 2. The comparators' kit delay cells replaced by two inverters each, in a copy of the 10-cycle deck
    only: 9% fewer Newton iterations and 7% fewer time points. A comparator with a new strobe timing
    would have to pass its bench and the loop again at every corner. Not done.
@@ -576,3 +577,10 @@ the first that removes the flips without the 0.25 ns step. The six loop points (
 of 1.58% to 2.13% of A, so code_timing is met and leaves signoff/pending. Its cost lands on the CPU
 budget. The model's parameters in tests/cases, the stream cases and the test windows were made
 again with trtol=1.
+
+The +A source's junction perimeter
+----------------------------------
+When the +A source was widened to 8.4 um its pd and ps were written as 16.98 um instead of
+2 x 8.4 + 0.58 = 17.38 um, the rule of every other device in the file. The whole run of f082c99 was
+made with 16.98. The perimeter was corrected afterwards and not run again; 0.4 um of junction
+perimeter on the source's drain and vdd side is far below anything the benches resolve.

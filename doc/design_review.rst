@@ -84,7 +84,8 @@ First review
      - The CI budget counted the longest run instead of the sum.
      - medium
      - Budget is the sum of every run; short benches carry the faults.
-     - Per-bench CPU time of the whole signoff run, recorded in the README.
+     - Per-bench CPU time of the whole signoff run, recorded in the README. The sum is over the
+       budget: 443.4 CPU-minutes for the whole run of f082c99 (F9).
    * - R12
      - A downward supply step at 1.62 V leaves the supply range.
      - low

@@ -26,7 +26,7 @@ Xsnkb trk s vss vss vdd vdd snkb sky130_fd_sc_hd__nand2_1
 * steered by pfets from the cascode's drain, so the p current never relies on an nfet near 0.6 V
 * The source is 5% stronger than the -a sink on purpose. The map's anti-persistent sign stream
 * otherwise sits at the lower edge of the ones window with a comparator offset of -5% of a.
-XMAP ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=16.98 ps=16.98 $ 10.5 ua
+XMAP ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10.5 ua
 XMAPC aps pcas ap vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode of the +a unit
 XMAPX aps srcb xin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps aps well below the cascode's limit
 XMAPD aps src dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the xin switch
