@@ -9,8 +9,8 @@ rrst rst_source rst_n 100
 iref vdd iref_src 10u
 rref_src iref_src 0 20meg
 rref iref_src iref 100
-xbias vdd 0 iref pbias pcas ncas kimzo_bias
-xdut vdd 0 clk rst_n iref ph1 ph1b ph2 ph2b ph1s ph1sb trk trkb rsk rskb kimzo_clkgen
+xbias vdd 0 iref pbias pcas ncas vddh kimzo_bias
+xdut vdd vddh 0 clk rst_n iref ph1 ph1b ph2 ph2b ph1s ph1sb trk trkb rsk rskb kimzo_clkgen
 
 * switch loads of three channels
 cph1 ph1 0 60f

@@ -1,4 +1,4 @@
-.subckt kimzo_bias vdd vss nbias pbias pcas ncas
+.subckt kimzo_bias vdd vss nbias pbias pcas ncas vddh
 
 * reference diode
 * iref enters on nbias itself, and a plain diode here keeps start-up free of the cascode lines
@@ -46,6 +46,25 @@ XCPB8 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=
 XCPB9 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
 XCPB10 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
 
+* quiet hold rail
+* vddh supplies only the drivers of the lines that are high while a cell holds, and the switch
+* pfets' n-wells. 20 kohm and 80 pf make 1.6 us, so a supply step moves vddh by 3% within a 50 ns
+* hold, and the lines' 0.1 pc a period drops it about 20 mv below vdd.
+XRH vdd vddh vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4 $ 20 kohm, 17 kohm at 85 c still gives 1.36 us
+XCH1 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 pf of gate, l=30 keeps its channel near 2 ns
+XCH2 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+XCH3 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+XCH4 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+XCH5 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+XCH6 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+XCH7 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+XCH8 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=40 l=30 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCH1
+
+* start-up
+* the diode lifts vddh to within a vt of vdd at power-up, so only the last 0.4 v waits on the filter;
+* it stays off with vddh tens of millivolts below vdd
+XMPH vddh vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its junction adds femtofarads to 80 pf
+
 * wire loads
 * pbias and pcas run between vdd shields, so their wiring is loaded to vdd
 Cw1 pst vss 3f
@@ -55,4 +74,5 @@ Cw4 pbias vdd 20f
 Cw5 nbias vss 20f
 Cw6 na vss 1f
 Cw7 pd vss 1f
+Cw8 vddh vss 20f
 .ends

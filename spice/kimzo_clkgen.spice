@@ -1,4 +1,4 @@
-.subckt kimzo_clkgen vdd vss clk rst_n nbias ph1 ph1b ph2 ph2b ph1s ph1sb trk trkb rsk rskb
+.subckt kimzo_clkgen vdd vddh vss clk rst_n nbias ph1 ph1b ph2 ph2b ph1s ph1sb trk trkb rsk rskb
 
 * clock input
 xclk_invert clk vss vss vdd vdd clk_n sky130_fd_sc_hd__clkinv_1
@@ -86,14 +86,14 @@ xph1_split2 ph1_int vss vss vdd vdd ph1_split2 sky130_fd_sc_hd__clkbuf_1
 cph1_split1 ph1_split1 vss 1f
 cph1_split2 ph1_split2 vss 1f
 xph1_drive ph1_split1 vss vss vdd vdd ph1 sky130_fd_sc_hd__clkinv_4
-xph1b_drive ph1_split2 vss vss vdd vdd ph1b sky130_fd_sc_hd__clkinv_4
+xph1b_drive ph1_split2 vss vss vddh vddh ph1b sky130_fd_sc_hd__clkinv_4
 
 xph2_split1 ph2_int tie_hi vss vss vdd vdd ph2_split1 sky130_fd_sc_hd__nand2_1
 xph2_split2 ph2_int vss vss vdd vdd ph2_split2 sky130_fd_sc_hd__clkbuf_1
 cph2_split1 ph2_split1 vss 1f
 cph2_split2 ph2_split2 vss 1f
 xph2_drive ph2_split1 vss vss vdd vdd ph2 sky130_fd_sc_hd__clkinv_4
-xph2b_drive ph2_split2 vss vss vdd vdd ph2b sky130_fd_sc_hd__clkinv_4
+xph2b_drive ph2_split2 vss vss vddh vddh ph2b sky130_fd_sc_hd__clkinv_4
 
 xph1s_split1 ph1s_n tie_hi vss vss vdd vdd ph1s_split1 sky130_fd_sc_hd__nand2_1
 xph1s_split2 ph1s_n vss vss vdd vdd ph1s_split2 sky130_fd_sc_hd__clkbuf_1

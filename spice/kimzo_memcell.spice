@@ -1,4 +1,4 @@
-.subckt kimzo_memcell vdd vss d g ph phb pbias pcas ncas
+.subckt kimzo_memcell vdd vddh vss d g ph phb pbias pcas ncas
 
 * bias j, five 8 ua p units matched to the slope mirror's
 XMP1 p1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.8 of a p unit
@@ -26,10 +26,11 @@ XMMC4 d ncas m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 XMMC5 d ncas m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMMC1
 
 * switch with half-size dummies
+* the pfets sit in an n-well on the quiet hold rail, so their junctions on g do not follow vdd
 * the switch works near 0.6 V, where a regular nfet has about 0.1 V of drive at ss 1.62 V -40 C
 * and the pfet half hardly conducts, so the nfet half is lvt
 XMSN d ph g vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt 2 um: under 1 kohm at ss -40 C
-XMSP d phb g vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balances the nfet's clock feedthrough
+XMSP d phb g vddh sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balances the nfet's clock feedthrough
 XMDN g phb g vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size takes back half the channel charge
-XMDP g ph g vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of the pfet half
+XMDP g ph g vddh sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of the pfet half
 .ends

@@ -8,8 +8,8 @@
 * CPU time; the clkgen is judged by its own bench and in the loop.
 .include $ROOT/benches/lib/phases.sp
 .include $ROOT/benches/lib/phases_run.sp
-Xbias vdd 0 iref pbias pcas ncas kimzo_bias
-Xcell2 vdd 0 xo g2 ph2 ph2b pbias pcas ncas kimzo_memcell
+Xbias vdd 0 iref pbias pcas ncas vddh kimzo_bias
+Xcell2 vdd vddh 0 xo g2 ph2 ph2b pbias pcas ncas kimzo_memcell
 Xsteer vdd 0 xo bo xin dump sense s sb ph1s ph1sb trk trkb rsk rskb 0 0 0 0 pbias pcas iref ncas kimzo_steer
 Xcomp vdd 0 sense ph1s ph1sb pbias pcas iref ncas s sb kimzo_comp
 Xout s 0 0 vdd vdd dout sky130_fd_sc_hd__buf_2

@@ -3,7 +3,7 @@ kimzo comparator noise: preamp input noise and the sense node's current noise in
 * supply and bias
 Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
-Xbias vdd 0 iref pbias pcas ncas kimzo_bias
+Xbias vdd 0 iref pbias pcas ncas vddh kimzo_bias
 
 * phases inside the sense window
 * the reset has opened and the latch is held in precharge until the strobe
@@ -20,11 +20,11 @@ Voff off 0 0
 
 * cell 2 holds j, so xo carries no current at the decision threshold
 * its gate follows a tracking replica through 1 GH, a short at dc and open across the analysis
-Xreplica vdd 0 dreplica greplica on off pbias pcas ncas kimzo_memcell
+Xreplica vdd vddh 0 dreplica greplica on off pbias pcas ncas kimzo_memcell
 Ireplica 0 dreplica dc 0
 Ehold ghold 0 greplica 0 1
 Lhold ghold g2 1g
-Xcell2 vdd 0 xo g2 ph2 ph2b pbias pcas ncas kimzo_memcell
+Xcell2 vdd vddh 0 xo g2 ph2 ph2b pbias pcas ncas kimzo_memcell
 XMcpn xin ph2 xo 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcpp xin ph2b xo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Exin xin 0 dreplica 0 1

@@ -5,13 +5,13 @@ kimzo memory cell noise: stored current while tracking, alone and in the channel
 * supply and bias
 Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
-Xbias vdd 0 iref pbias pcas ncas kimzo_bias
+Xbias vdd 0 iref pbias pcas ncas vddh kimzo_bias
 
 * a cell tracking an ideal source on d
 .subckt noise_alone vdd pbias pcas ncas d
 Von on 0 {vdd}
 Voff off 0 0
-Xcell vdd 0 d g on off pbias pcas ncas kimzo_memcell
+Xcell vdd vddh 0 d g on off pbias pcas ncas kimzo_memcell
 .ends
 
 * ph2: cell 1 holds j + x and cell 2 copies it through the copy switch
@@ -20,13 +20,13 @@ Xcell vdd 0 d g on off pbias pcas ncas kimzo_memcell
 .subckt noise_copy vdd pbias pcas ncas dreplica xo
 Von on 0 {vdd}
 Voff off 0 0
-Xreplica vdd 0 dreplica greplica on off pbias pcas ncas kimzo_memcell
+Xreplica vdd vddh 0 dreplica greplica on off pbias pcas ncas kimzo_memcell
 Ehold ghold 0 greplica 0 1
 Lhold ghold g1 1g
-Xcell1 vdd 0 xin g1 off on pbias pcas ncas kimzo_memcell
+Xcell1 vdd vddh 0 xin g1 off on pbias pcas ncas kimzo_memcell
 XMTN xin on xo 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTP xin off xo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcell2 vdd 0 xo g2 on off pbias pcas ncas kimzo_memcell
+Xcell2 vdd vddh 0 xo g2 on off pbias pcas ncas kimzo_memcell
 Xmirror vdd 0 g2 level level off on off on pbias pcas ncas kimzo_mirror
 Elevel level 0 dreplica 0 1
 .ends
@@ -37,13 +37,13 @@ Elevel level 0 dreplica 0 1
 .subckt noise_route vdd pbias pcas nbias ncas dreplica xin s sb
 Von on 0 {vdd}
 Voff off 0 0
-Xreplica vdd 0 dreplica greplica on off pbias pcas ncas kimzo_memcell
+Xreplica vdd vddh 0 dreplica greplica on off pbias pcas ncas kimzo_memcell
 Ehold ghold 0 greplica 0 1
 Lhold ghold g2 1g
-Xcell1 vdd 0 xin g1 on off pbias pcas ncas kimzo_memcell
+Xcell1 vdd vddh 0 xin g1 on off pbias pcas ncas kimzo_memcell
 XMTN xin off xo 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTP xin on xo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcell2 vdd 0 xo g2 off on pbias pcas ncas kimzo_memcell
+Xcell2 vdd vddh 0 xo g2 off on pbias pcas ncas kimzo_memcell
 Xmirror vdd 0 g2 bo dump on off on off pbias pcas ncas kimzo_mirror
 Esense sense 0 dreplica 0 1
 Xsteer vdd 0 xo bo xin dump sense s sb off on on off off on 0 0 0 0 pbias pcas nbias ncas kimzo_steer
