@@ -16,7 +16,39 @@ Rref_wire iref_src iref 100
 
 .param period=100n clk_delay=0 rst_release=1
 .include $ROOT/benches/lib/clock.sp
-.include $ROOT/benches/lib/channel.sp
+Xclkgen vdd line_rail 0 clk rst_n iref ph1 ph1b ph2 ph2b ph1s ph1sb trk trkb rsk rskb kimzo_clkgen
+.include $ROOT/benches/lib/channel_body.sp
+Xcore core_vdd core_well 0 xin xo bo dump ph1 ph1b ph2 ph2b d0 d0b d1 d1b core_pbias core_pcas ncas kimzo_core
+
+* paths of the supply step
+* Each path can be held at its level before the steps while the rest of the channel sees them. A
+* run with one path held, against the run with none, gives that path's share of the held shift:
+* the hold-high lines (their drivers' rail, through the dummy and the switch), the switch pfets'
+* n-wells, pbias and pcas (what they miss of vdd), and J with the mirror's p units (their vdd).
+.param hold_line=0 hold_well=0 hold_bias=0 hold_j=0
+.param vddh0=1.78 vdd0=1.8 pbias0=1 pcas0=1
+.param ron=1m roff=1e12
+Rline_rail vddh line_rail {hold_line ? roff : ron}
+Rline_held line_held line_rail {hold_line ? ron : roff}
+Vline_held line_held 0 {vddh0}
+Rwell_rail vddh core_well {hold_well ? roff : ron}
+Rwell_held well_held core_well {hold_well ? ron : roff}
+Vwell_held well_held 0 {vddh0}
+Rj_rail vdd core_vdd {hold_j ? roff : ron}
+Rj_held j_held core_vdd {hold_j ? ron : roff}
+Vj_held j_held 0 {vdd0}
+
+* bias lines as built, following vdd exactly, or held
+Rpbias_line pbias core_pbias {hold_bias || hold_j ? roff : ron}
+Rpbias_track pbias_track core_pbias {hold_bias ? ron : roff}
+Rpbias_held pbias_held core_pbias {hold_j ? ron : roff}
+Bpbias_track pbias_track 0 V = v(vdd) - {vdd0 - pbias0}
+Vpbias_held pbias_held 0 {pbias0}
+Rpcas_line pcas core_pcas {hold_bias || hold_j ? roff : ron}
+Rpcas_track pcas_track core_pcas {hold_bias ? ron : roff}
+Rpcas_held pcas_held core_pcas {hold_j ? ron : roff}
+Bpcas_track pcas_track 0 V = v(vdd) - {vdd0 - pcas0}
+Vpcas_held pcas_held 0 {pcas0}
 
 * bias-line load of the other two channels
 * lumped p units, cascodes and n memory devices of the same gate area, at the channels' current
@@ -33,7 +65,7 @@ Iin 0 tin -8u
 Rd1_tie vdd d1_src 1
 Rd0_tie vdd d0_src 1
 
-.save v(pbias) v(pcas) v(ncas)
+.save v(pbias) v(pcas) v(ncas) v(vddh)
 .tran 0.5n 1560n
 
 .control
@@ -45,6 +77,27 @@ set wr_vecnames
 let pbias = v(pbias)
 let pcas = v(pcas)
 let ncas = v(ncas)
-wrdata supply_step.dat vdd ph1 ixo ibo pbias pcas ncas
+let vddh = v(vddh)
+wrdata supply_step.dat vdd ph1 ixo ibo pbias pcas ncas vddh
+
+* levels before the steps, for the held paths
+let level = vddh[0]
+alterparam vddh0 = $&level
+let level = vdd[0]
+alterparam vdd0 = $&level
+let level = pbias[0]
+alterparam pbias0 = $&level
+let level = pcas[0]
+alterparam pcas0 = $&level
+
+* one run for each held path
+foreach path line well bias j
+  alterparam hold_{$path} = 1
+  reset
+  run
+  .include $ROOT/benches/lib/channel_probe.sp
+  wrdata supply_step_{$path}.dat vdd ph1 ixo ibo
+  alterparam hold_{$path} = 0
+end
 .endc
 .end

@@ -109,11 +109,12 @@ Second review
      - With the code applied to the same X that produced the bits, the slope depends on the sign
        and the ideal ones fraction reaches 0.57 against 0.55.
      - high
-     - kimzo_norm registers D1 and D0 in kit flip-flops on the rising clock edge, reset to 0, ahead
-       of the force muxes, so D(n + 1) is a function of dout(n). The model and test windows must
-       use the same delay.
-     - Project row code_timing (loop.code_errors, every cycle's code against the previous cycle's
-       bits) at every corner; ones_fraction on the model (model bench).
+     - kimzo_norm registers D1 and D0 in two kit flip-flops (dfrtp) on the falling clock edge
+       (F6), reset to 0, ahead of the force muxes, so the code of each ph1 is the normalizer of the
+       previous cycle's bits. The model and the test windows use the same delay.
+     - Project rows code_timing (loop.code_errors, every cycle's code against the previous cycle's
+       bits) and code_hold (norm bench, code changes inside ph1) at six points; ones_fraction on
+       the model (model bench).
    * - C2
      - The settling bench timed xo + bo after cell 2 already held, so a cell with tau of 10 ns
        passed.

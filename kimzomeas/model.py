@@ -111,6 +111,7 @@ Btrkb trkb 0 V = {{vdd}} - ({{vdd}} - v(trackb)) * v(run) / {{vdd}}
 Brsk rsk 0 V = v(track) * (1 - v(run) / {{vdd}})
 Brskb rskb 0 V = {{vdd}} - ({{vdd}} - v(trackb)) * (1 - v(run) / {{vdd}})
 .include {lib / 'channel_body.sp'}
+.include {lib / 'core.sp'}
 
 Iin 0 tin {pwl(steps(inputs))}
 Vd1 d1_src 0 {pwl(steps(d1))}

@@ -1,10 +1,17 @@
 """Held current shift across supply steps, supply_step bench."""
+from pathlib import Path
+
 import numpy as np
 
 from . import cli
 from .waves import MeasureError, crossings, read_waves
 
 COLUMNS = ["vdd", "ph1", "ixo", "ibo", "pbias", "pcas", "ncas"]
+HELD_COLUMNS = ["vdd", "ph1", "ixo", "ibo"]
+
+# runs with one path held at its level before the steps, written beside the main run
+HELD = ["line", "well", "bias", "j"]
+PATHS = ["line", "well", "bias", "j", "rest"]
 STEP = 0.05
 MIN_PLATEAU = 5e-9
 SETTLE = 3e-9
@@ -69,37 +76,90 @@ def excursion(waves, name, step, read, clock):
     return line[np.argmax(np.abs(line))]
 
 
-def measure(waves, a):
+def reading_times(waves, step):
+    ends = waves.ends("ph1")
+    before = ends[ends < step]
+    after = ends[ends >= step + SETTLE]
+    if not before.size or not after.size:
+        raise MeasureError(
+            f"{waves.path}: no ph1 on both sides of the step at {step * 1e9:.4g} ns")
+    return [before[-1], after[0]]
+
+
+def held_shift(waves, step, a):
+    """Signed change of the held output across one step, in % of A."""
+    times = reading_times(waves, step)
+    out = waves.at("ixo", times) + waves.at("ibo", times)
+    return 100 * (out[1] - out[0]) / a
+
+
+def holding_cell(waves, step):
+    # cell 2 holds while ph1 is high, cell 1 while ph2 is
+    return 2 if waves.level("ph1", [step])[0] else 1
+
+
+def path_shares(total, held):
+    """Each path's share of a shift, from the runs that held one path each."""
+    shares = {
+        "line": total - held["line"],
+        "well": total - held["well"],
+        "bias": total - held["bias"],
+        "j": held["bias"] - held["j"],
+    }
+    shares["rest"] = total - sum(shares.values())
+    return shares
+
+
+def measure(waves, a, held_runs):
     if a <= 0:
         raise MeasureError("A must be positive")
     found = supply_steps(waves)
     if not found:
         raise MeasureError(f"{waves.path}: no supply step found")
-    ends = waves.ends("ph1")
     clock = period(waves)
 
     shifts = []
     lines = {name: [] for name in LINES}
     for step in found:
-        before = ends[ends < step]
-        after = ends[ends >= step + SETTLE]
-        if not before.size or not after.size:
-            raise MeasureError(
-                f"{waves.path}: no ph1 on both sides of the step at {step * 1e9:.4g} ns")
-        times = [before[-1], after[0]]
-        out = waves.at("ixo", times) + waves.at("ibo", times)
-        shifts.append(100 * abs(out[1] - out[0]) / a)
+        shifts.append(held_shift(waves, step, a))
+        after = reading_times(waves, step)[1]
         for name in LINES:
-            lines[name].append(1e3 * excursion(waves, name, step, after[0], clock))
+            lines[name].append(1e3 * excursion(waves, name, step, after, clock))
 
-    figures = {"hold_shift_pct": max(shifts), "steps": len(shifts)}
+    figures = {"hold_shift_pct": max(np.abs(shifts)), "steps": len(shifts)}
     for name, values in lines.items():
         figures[f"{name}_mv"] = max(np.abs(values))
+
+    # shares at the largest shift in each cell's hold
+    cells = [holding_cell(waves, step) for step in found]
+    for cell in (1, 2):
+        steps = [k for k, c in enumerate(cells) if c == cell]
+        if not steps:
+            raise MeasureError(f"{waves.path}: no supply step while cell {cell} holds")
+        worst = max(steps, key=lambda k: abs(shifts[k]))
+        step = found[worst]
+        held = {}
+        for path, run in held_runs.items():
+            steps_held = supply_steps(run)
+            if len(steps_held) != len(found):
+                raise MeasureError(
+                    f"{run.path}: {len(steps_held)} supply steps against {len(found)} in the main run")
+            held[path] = held_shift(run, steps_held[worst], a)
+        figures[f"cell{cell}_step"] = worst + 1
+        figures[f"cell{cell}_shift_pct"] = shifts[worst]
+        for path, share in path_shares(shifts[worst], held).items():
+            figures[f"cell{cell}_{path}_pct"] = share
+
     for k, shift in enumerate(shifts, 1):
-        figures[f"shift_{k}_pct"] = shift
+        figures[f"shift_{k}_pct"] = abs(shift)
         for name, values in lines.items():
             figures[f"{name}_{k}_mv"] = values[k - 1]
     return figures
+
+
+def held_path(path, name):
+    path = Path(path)
+    return path.with_name(f"{path.stem}_{name}{path.suffix}")
 
 
 def main():
@@ -107,7 +167,8 @@ def main():
     parser.add_argument("--a", type=float, default=1e-5)
     parser.add_argument("file")
     args = parser.parse_args()
-    cli.report(measure(read_waves(args.file, COLUMNS), args.a))
+    held = {name: read_waves(held_path(args.file, name), HELD_COLUMNS) for name in HELD}
+    cli.report(measure(read_waves(args.file, COLUMNS), args.a, held))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,11 @@ import pytest
 A = 1e-5
 PERIOD = 1e-7
 CYCLES = 24
-STEPS = [(5, 20e-9, 1.9), (11, 20e-9, 1.8), (17, 45.5e-9, 1.7)]
+STEPS = [(5, 20e-9, 1.9), (11, 20e-9, 1.8), (17, 70e-9, 1.7)]
+
+# held output of each held-path run, as a fraction of the main run's shift
+HELD = {"line": 0.6, "well": 0.8, "bias": 0.9, "j": 0.85}
+SHARES = {"line": 0.4, "well": 0.2, "bias": 0.1, "j": 0.05, "rest": 0.25}
 LAG_TAU = 10e-9
 KICK_TAU = 2e-9
 
@@ -17,7 +21,15 @@ def after_steps(grid, times, sizes, tau):
     return response
 
 
-def write_supply(bench, name, shifts, steps=STEPS, initial=1.8, lags=(0.01, 0.05, 0.2)):
+def write_supply(bench, name, shifts, steps=STEPS, initial=1.8, lags=(0.01, 0.05, 0.2), held=HELD):
+    stem, suffix = name.rsplit(".", 1)
+    for path, fraction in held.items():
+        write_run(bench, f"{stem}_{path}.{suffix}", [fraction * shift for shift in shifts],
+                  steps, initial, lags, ["vdd", "ph1", "ixo", "ibo"])
+    return write_run(bench, name, shifts, steps, initial, lags)
+
+
+def write_run(bench, name, shifts, steps, initial, lags, columns=None):
     starts = PERIOD * (1 + np.arange(CYCLES))
     stop = starts[-1] + 2 * PERIOD
     times = [starts[cycle] + offset for cycle, offset, _ in steps]
@@ -62,6 +74,8 @@ def write_supply(bench, name, shifts, steps=STEPS, initial=1.8, lags=(0.01, 0.05
         "ncas": lambda grid, columns: 0.9 + kicks(grid)
         + after_steps(grid, times, ncas_bump * sizes, LAG_TAU),
     }
+    if columns:
+        signals = {key: signals[key] for key in columns}
     return bench.write(name, signals, np.concatenate((clock[0], np.arange(0, stop, 0.25e-9))))
 
 
@@ -99,6 +113,39 @@ def test_worst_line(bench, lags, worst):
     assert result["pcas_mv"] == pytest.approx(abs(lag_mv(0.1, 0.05)), rel=1e-2)
 
 
+@pytest.mark.parametrize("shifts", [(0.3, -0.5, 0.8), (0.8, 0.5, -0.3)])
+def test_path_shares(bench, shifts):
+    result = bench.run("supply", write_supply(bench, "steps.txt", shifts))
+    assert result.returncode == 0, result.stderr
+    worst = 0 if abs(shifts[0]) > abs(shifts[1]) else 1
+    assert result["cell2_step"] == worst + 1
+    assert result["cell1_step"] == 3
+    for cell, step in ((2, worst), (1, 2)):
+        assert result[f"cell{cell}_shift_pct"] == pytest.approx(shifts[step], rel=1e-6)
+        for path, share in SHARES.items():
+            assert result[f"cell{cell}_{path}_pct"] == pytest.approx(share * shifts[step], abs=1e-6)
+
+
+def test_missing_held_run(bench):
+    path = write_supply(bench, "steps.txt", (0.3, -0.5, 0.8), held={"line": 0.6, "well": 0.8, "bias": 0.9})
+    result = bench.run("supply", path)
+    assert result.failed and "steps_j.txt" in result.stderr
+
+
+def test_held_run_without_steps(bench):
+    path = write_supply(bench, "steps.txt", (0.3, -0.5, 0.8))
+    write_supply(bench, "other.txt", (), steps=[])
+    (bench.folder / "steps_well.txt").write_text((bench.folder / "other.txt").read_text())
+    result = bench.run("supply", path)
+    assert result.failed and "0 supply steps against 3" in result.stderr
+
+
+def test_no_step_in_a_cell(bench):
+    steps = [(5, 20e-9, 1.9), (11, 20e-9, 1.8)]
+    result = bench.run("supply", write_supply(bench, "steps.txt", (0.3, -0.5), steps=steps))
+    assert result.failed and "no supply step while cell 1 holds" in result.stderr
+
+
 def test_a_scales(bench):
     path = write_supply(bench, "steps.txt", (0.3, -0.5, 0.8))
     assert bench.run("supply", "--a", 2e-5, path)["hold_shift_pct"] == pytest.approx(0.4, rel=1e-6)
@@ -114,13 +161,24 @@ def test_step_before_first_ph1(bench):
     assert result.failed and "no ph1 on both sides" in result.stderr
 
 
+def with_held_runs(bench, source, target):
+    # the held-path runs of the source, under the target's name
+    for path in HELD:
+        held = source.with_name(f"{source.stem}_{path}{source.suffix}")
+        (bench.folder / f"{target.stem}_{path}{target.suffix}").write_text(held.read_text())
+    return target
+
+
 def test_bad_inputs(bench):
     path = write_supply(bench, "steps.txt", (0.3, -0.5, 0.8))
-    result = bench.run("supply", bench.rename(path, {"ph1": "phi"}))
+    result = bench.run("supply", with_held_runs(bench, path, bench.rename(path, {"ph1": "phi"})))
     assert result.failed and "missing column ph1" in result.stderr
-    result = bench.run("supply", bench.rename(path, {"ph1": "vdd", "vdd": "ph1"}))
+    swapped = bench.rename(path, {"ph1": "vdd", "vdd": "ph1"}, "swapped.txt")
+    result = bench.run("supply", with_held_runs(bench, path, swapped))
     assert result.failed
-    result = bench.run("supply", bench.rename(path, {"pcas": "pcascode"}))
+    cascode = bench.rename(path, {"pcas": "pcascode"}, "cascode.txt")
+    result = bench.run("supply", with_held_runs(bench, path, cascode))
     assert result.failed and "missing column pcas" in result.stderr
-    result = bench.run("supply", bench.replace_field(path, 40, 1, "-nan", "nan.txt"))
+    nan = bench.replace_field(path, 40, 1, "-nan", "nan.txt")
+    result = bench.run("supply", with_held_runs(bench, path, nan))
     assert result.failed and "vdd is -nan" in result.stderr

@@ -1,7 +1,6 @@
-* one channel with its bias, without its phases
+* one channel's bias, routes and comparator, without its phases and its core (core.sp)
 * cell 1 tracks the bench input in each reset track window, and xo and bo dump
 Xbias vdd 0 iref pbias pcas ncas vddh kimzo_bias
-Xcore vdd vddh 0 xin xo bo dump ph1 ph1b ph2 ph2b d0 d0b d1 d1b pbias pcas ncas kimzo_core
 Xsteer vdd 0 xo bo xin dump sense s sb ph1s ph1sb trk trkb rsk rskb 0 0 0 0 pbias pcas iref ncas kimzo_steer
 Xcomp vdd 0 sense ph1s ph1sb pbias pcas iref ncas s sb kimzo_comp
 Xout s 0 0 vdd vdd dout sky130_fd_sc_hd__buf_2
