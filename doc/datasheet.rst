@@ -148,7 +148,7 @@ Power and area
 
 The supply power at 1.8 V, 27 C and 10 MHz is 1.25 mW (power row above, loop at tt, extracted
 core), 0.70 mA. The drawn core, one channel's two memory cells, copy switch and slope mirror, measures
-116.9 µm × 57.8 µm (6,753 µm²), from the bounding box of build/gds/kimzo_core.gds. The rest of the
+119.1 µm × 58.0 µm (6,907 µm²), from the bounding box of build/gds/kimzo_core.gds. The rest of the
 IP is not drawn.
 
 Production test mode

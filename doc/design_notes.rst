@@ -281,9 +281,10 @@ hold as xin swings. The same floor was 1.3% to 1.9% of A with the undecoupled bi
 
 Drawing the core
 ----------------
-layout/kimzo_core.py draws kimzo_core (6,753 um2). Cell 2 and the mirror share a lower block and
-cell 1 has the upper one. Each block has an n row in a p+ tap ring, a channel of met2 tracks, and a
-p row in an n-well with an n+ tap ring. Cell 2's five memory units and the mirror's four n units
+layout/kimzo_core.py draws kimzo_core (6,907 um2). Cell 2 and the mirror share a lower block and
+cell 1 has the upper one, drawn upside down so that the two p rows face each other. Each block has
+an n row in a p+ tap ring, a channel of met2 tracks, and a p row of two n-wells with n+ tap rings:
+the cell switches' on vddh at the left end and the units' on vdd. Cell 2's five memory units and the mirror's four n units
 share one row in the order C1 M2 C2 M0 C3 M1 C4 M3 C5 between dummies, with alternate slots
 mirrored so that drains face drains, and the p units follow the same order. g2 is a poly bar under
 a vss met1 plate, and its track has a vss track above it. The select lines run only beside the
@@ -357,6 +358,73 @@ netlist brings the 27 C figure to 0.97%, the schematic's, and the g-to-drain cou
 0.5% of B error per fF. About 0.18 fF of each is at the n-side switch (drain beside the g li lines)
 and is not shielded yet. Risers on the n-side pads as well raised xin to ph1b from 0.24 fF to
 0.34 fF and the -40 C offset to 2.1% to 3.1%, so they were not kept.
+
+The switch n-wells on the hold rail
+-----------------------------------
+The switch pfets of each cell (XMSP and XMDP, and XMTP in cell 2's block) now sit in an n-well of
+their own at the left end of the p row, with an n+ tap ring on vddh 1.3 um from the units' vdd
+n-well. The arrays moved 2.2 um right to make room, and vddh leaves both islands on a met3 trunk at
+the left edge. The strap over the p switch gate joins the island's ring and so is now vddh.
+
+With the islands alone, g1 still took 0.21 fF from vdd: Magic puts the fringe of its poly bar on
+cell 2's vdd n-well 2.5 um below it, and the p+ ring between does not screen it. Cell 1's block is
+now drawn upside down, so its g bar lies at the top edge and no vdd n-well is near either g bar. Its
+phase tracks end 3 um right of the xin trunk, which would otherwise cross them (0.07 fF more from
+xin to ph1 and to ph1b). Extracted couplings of the held gates (fF, sign-off extraction, no
+resistance). Before is the drawing of 46c5e41, with the switch pfets in the vdd n-well, extracted by
+the sign-off with a vddh label added on a loose shape, since it does not match the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before
+     - Islands only
+     - After
+   * - g1 to vdd
+     - 0.843
+     - 0.210
+     - none
+   * - g1 to vddh
+     - none
+     - 0.727
+     - 0.707
+   * - g1 to ph1b
+     - 0.170
+     - 0.170
+     - 0.170
+   * - g1 to pbias and pcas
+     - 0.125 and 0.005
+     - 0.058 and 0.004
+     - none and 0.003
+   * - g1 to vss
+     - 17.83
+     - 18.33
+     - 18.53
+   * - g2 to vdd
+     - 0.628
+     - none
+     - none
+   * - g2 to vddh
+     - none
+     - 0.629
+     - 0.629
+   * - g2 to ph2b
+     - 0.171
+     - 0.171
+     - 0.171
+   * - g2 to pcas
+     - 0.003
+     - 0.003
+     - 0.003
+   * - g2 to vss
+     - 28.55
+     - 28.98
+     - 28.98
+
+Neither g couples to ph2b or ph1b of the other cell. The signal couplings hardly moved: xin to ph1
+and ph1b 0.670 and 0.183 fF (0.741 and 0.184 before), xo to ph2 and ph2b 1.284 and 0.525 fF as
+before, g1 to xin 0.325 fF and g2 to xo 0.382 fF. The slope bench was not rerun on this drawing.
 
 The comparator
 --------------

@@ -299,13 +299,15 @@ N_UNIT = dict(w=4.0, lengths=[4.0, 0.5], regions=[0.6, 0.6, 0.6])
 P_UNIT = dict(w=6.4, lengths=[2.0, 0.5], regions=[0.6, 0.6, 0.6])
 P_SHIFT = 2.0     # lines the p drains up with the n drains
 PITCH = 7.0
-ARRAY_X = 14.0
+ARRAY_X = 16.2
 SWITCH = dict(lengths=[0.15], regions=[0.8, 0.8])
 WIDE = 1.4       # switch drain regions, to keep the pad stubs and risers off the drain straps
 STEER = dict(w=0.42, lengths=[0.15, 0.15], regions=[0.8, 0.8, 0.8])
 BAR = 0.45
 BAR_GAP = 1.0
 G_X = 12.3       # the g stub, shared with the p switch's g column
+HOLD_END = 15.5  # right edge of the switches' vddh tap ring
+WELL_SPACE = 1.3
 
 
 def bars(c, stacks, index, y, contact_x=None):
@@ -367,18 +369,30 @@ def draw(path):
     top = layout.create_cell("kimzo_core")
     c = Canvas(layout, top)
     trunks = Trunks()
-    trunk_x = {net: 106.0 + 0.8 * i for i, net in
+    trunk_x = {net: 108.2 + 0.8 * i for i, net in
                enumerate(["vss", "vdd", "ncas", "pcas", "pbias", "d0", "d0b", "d1", "d1b"])}
+    trunk_x |= {"vddh": -1.8, "xin": -1.0}
     left_port = -2.5
-    right_port = 114.0
+    right_port = 116.2
 
     # cell 2 and the slope mirror share g2
     order2 = [("c", 1), ("m", 2), ("c", 2), ("m", 0), ("c", 3), ("m", 1), ("c", 4), ("m", 3), ("c", 5)]
     top2 = block(c, 0.0, "2", order2, True, trunks, trunk_x, left_port, right_port)
 
-    # cell 1
+    # cell 1, upside down, p row to p row
+    # the right way up, the g1 bar took 0.2 fF of fringe from cell 2's vdd n-well 2.5 um below it
+    # its phase tracks end 3 um right of the xin trunk: run across them, xin took 0.07 fF more from each
     order1 = [("c", k) for k in range(1, 6)]
-    block(c, top2 + 1.2, "1", order1, False, trunks, trunk_x, left_port, right_port)
+    upper = layout.create_cell("cell1")
+    upper_trunks = Trunks()
+    top1 = block(Canvas(layout, upper), 0.0, "1", order1, False, upper_trunks, trunk_x, trunk_x["xin"] + 3.0,
+                 right_port)
+    base = top2 + WELL_SPACE + top1
+    top.insert(db.CellInstArray(upper.cell_index(), db.Trans(db.Trans.M0, 0, snap(base))))
+    top.flatten(True)
+    for net, points in upper_trunks.points.items():
+        for x, y in points:
+            trunks.add(net, x, base - y)
 
     trunks.draw(c)
     layout.write(path)
@@ -488,14 +502,16 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
         steering_row(c, channel, select_n, trunks, trunk_x, steer_x, yn + 4.0 - 0.42, "bottom", gates,
                      "vss", lambda px, py: strap(c, px, y0 + RING / 2, py))
 
-    # p row
+    # p row: the cell switches in their own n-well on vddh, the units in one on vdd
     yp_ring = channel.top + 0.35
     yp = yp_ring + RING + 1.2 + BAR_GAP - 0.4
     ring_top_p = yp + 6.4 + BAR_GAP + BAR + 0.35 + RING
-    c.box("nwell", -0.2, yp_ring - 0.2, x_right + 0.2, ring_top_p + 0.2)
-    ring(c, "n", 0.0, yp_ring, x_right, ring_top_p, metal_sides="lrt")
-    c.box("psdm", RING + 0.125, yp_ring + RING + 0.125, x_right - RING - 0.125, ring_top_p - RING - 0.125)
-    c.box("lvtn", ARRAY_X + P_SHIFT - 0.7, yp_ring + RING + 0.125, array_end + 0.7, ring_top_p - RING - 0.125)
+    well_x = HOLD_END + 0.2 + WELL_SPACE + 0.2
+    for x0, x1 in [(0.0, HOLD_END), (well_x, x_right)]:
+        c.box("nwell", x0 - 0.2, yp_ring - 0.2, x1 + 0.2, ring_top_p + 0.2)
+        ring(c, "n", x0, yp_ring, x1, ring_top_p, metal_sides="lrt")
+        c.box("psdm", x0 + RING + 0.125, yp_ring + RING + 0.125, x1 - RING - 0.125, ring_top_p - RING - 0.125)
+    c.box("lvtn", well_x + RING + 0.125, yp_ring + RING + 0.125, array_end + 0.7, ring_top_p - RING - 0.125)
     pstacks = unit_row(c, yp, order, P_UNIT, P_SHIFT, "above")
     preal = [s for s in pstacks if s.unit]
     pcas_y = yp - BAR_GAP - BAR / 2
@@ -552,7 +568,7 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
     px, py = sp.pad(c, 0, "bottom")
     channel.rise(phb, px, py)
 
-    # vss under the riser, from below its pad to just above the d track, and vdd over the gate
+    # vss under the riser, from below its pad to just above the d track, and vddh over the gate
     strap(c, px, py - 0.34, channel.y[d] + 0.5)
     via1(c, px, channel.y["vss"])
     channel.reach("vss", px)
@@ -578,14 +594,16 @@ def block(c, y0, cell, order, mirror, trunks, trunk_x, left_port, right_port):
         for net in ["bo", "dump"]:
             channel.reach(net, right_port)
             c.label("met2", right_port, channel.y[net], net)
-    channel.trunk("xin", -1.0)
-    trunks.add("xin", -1.0, channel.y["xin"])
+    channel.trunk("xin", trunk_x["xin"])
+    trunks.add("xin", trunk_x["xin"], channel.y["xin"])
     channel.draw(c)
 
     # supply rings to their trunks
-    for net, y in [("vss", y0 + RING / 2), ("vdd", ring_top_p - RING / 2)]:
-        via1(c, x_right - RING / 2, y)
-        c.box("met2", x_right - RING / 2 - 0.2, y - TRACK / 2, trunk_x[net] + 0.2, y + TRACK / 2)
+    rails = [("vss", x_right - RING / 2, y0 + RING / 2), ("vdd", x_right - RING / 2, ring_top_p - RING / 2),
+             ("vddh", RING / 2, ring_top_p - RING / 2)]
+    for net, x, y in rails:
+        via1(c, x, y)
+        c.box("met2", min(x, trunk_x[net]) - 0.2, y - TRACK / 2, max(x, trunk_x[net]) + 0.2, y + TRACK / 2)
         via2(c, trunk_x[net], y)
         trunks.add(net, trunk_x[net], y)
     return ring_top_p + 0.2
