@@ -29,6 +29,6 @@ run
 
 set wr_singlescale
 set wr_vecnames
-wrdata loop20.dat ixo1 ibo1 ist1 ixo2 ibo2 ist2 ixo3 ibo3 ist3 dout1 dout2 dout3 d1 d0 ivdd vdd
+wrdata loop20.dat ixo1 ibo1 ist1 ixo2 ibo2 ist2 ixo3 ibo3 ist3 dout1 dout2 dout3 d1 d0 ivdd vdd vddh
 .endc
 .end

@@ -18,15 +18,16 @@ Rref_wire iref_src iref 100
 .include $ROOT/benches/lib/clock.sp
 Xclkgen vdd line_rail 0 clk rst_n iref ph1 ph1b ph2 ph2b ph1s ph1sb trk trkb rsk rskb kimzo_clkgen
 .include $ROOT/benches/lib/channel_body.sp
-Xcore core_vdd core_well 0 xin xo bo dump ph1 ph1b ph2 ph2b d0 d0b d1 d1b core_pbias core_pcas ncas kimzo_core
+Xcore core_vdd core_well 0 xin xo bo dump ph1 ph1b ph2 ph2b d0 d0b d1 d1b core_pbias core_pcas core_ncas kimzo_core
 
 * paths of the supply step
 * Each path can be held at its level before the steps while the rest of the channel sees them. A
 * run with one path held, against the run with none, gives that path's share of the held shift:
-* the hold-high lines (their drivers' rail, through the dummy and the switch), the switch pfets'
-* n-wells, pbias and pcas (what they miss of vdd), and J with the mirror's p units (their vdd).
+* the phase lines (their drivers' rail, through the switches and dummies), the switch pfets'
+* n-wells, the core's bias lines (what pbias and pcas miss of vdd, and what ncas takes from it),
+* and J with the mirror's p units (their vdd).
 .param hold_line=0 hold_well=0 hold_bias=0 hold_j=0
-.param vddh0=1.78 vdd0=1.8 pbias0=1 pcas0=1
+.param vddh0=1.78 vdd0=1.8 pbias0=1 pcas0=1 ncas0=1
 .param ron=1m roff=1e12
 Rline_rail vddh line_rail {hold_line ? roff : ron}
 Rline_held line_held line_rail {hold_line ? ron : roff}
@@ -38,17 +39,27 @@ Rj_rail vdd core_vdd {hold_j ? roff : ron}
 Rj_held j_held core_vdd {hold_j ? ron : roff}
 Vj_held j_held 0 {vdd0}
 
-* bias lines as built, following vdd exactly, or held
+* bias lines as built, following vdd exactly (ncas held), or held
 Rpbias_line pbias core_pbias {hold_bias || hold_j ? roff : ron}
 Rpbias_track pbias_track core_pbias {hold_bias ? ron : roff}
 Rpbias_held pbias_held core_pbias {hold_j ? ron : roff}
-Bpbias_track pbias_track 0 V = v(vdd) - {vdd0 - pbias0}
+Bpbias_track pbias_track 0 V = v(vdd) - {vdd0} + {pbias0}
 Vpbias_held pbias_held 0 {pbias0}
 Rpcas_line pcas core_pcas {hold_bias || hold_j ? roff : ron}
 Rpcas_track pcas_track core_pcas {hold_bias ? ron : roff}
 Rpcas_held pcas_held core_pcas {hold_j ? ron : roff}
-Bpcas_track pcas_track 0 V = v(vdd) - {vdd0 - pcas0}
+Bpcas_track pcas_track 0 V = v(vdd) - {vdd0} + {pcas0}
 Vpcas_held pcas_held 0 {pcas0}
+Rncas_line ncas core_ncas {hold_bias || hold_j ? roff : ron}
+Rncas_held ncas_held core_ncas {hold_bias || hold_j ? ron : roff}
+Vncas_held ncas_held 0 {ncas0}
+
+* phase-line load of the other two channels and the top-level wiring, so vddh carries the IP's
+* line charge: two sets of switch and dummy gates, and 15 fF of wire on ph1 and ph2 as in kimzo_top
+Cload_ph1 ph1 0 25f
+Cload_ph2 ph2 0 31f
+Cload_ph1b ph1b 0 10f
+Cload_ph2b ph2b 0 16f
 
 * bias-line load of the other two channels
 * lumped p units, cascodes and n memory devices of the same gate area, at the channels' current
@@ -89,6 +100,8 @@ let level = pbias[0]
 alterparam pbias0 = $&level
 let level = pcas[0]
 alterparam pcas0 = $&level
+let level = ncas[0]
+alterparam ncas0 = $&level
 
 * one run for each held path
 foreach path line well bias j

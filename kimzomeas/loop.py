@@ -8,7 +8,7 @@ from .waves import MeasureError, read_waves
 
 CHANNELS = (1, 2, 3)
 NEAR_ZERO = 0.05
-COLUMNS = ["vdd", "ivdd", "d1", "d0"] + [
+COLUMNS = ["vdd", "vddh", "ivdd", "d1", "d0"] + [
     f"{name}{k}" for k in CHANNELS for name in ("ixo", "ibo", "ist", "dout")]
 
 
@@ -53,6 +53,10 @@ def measure(waves, period, start, cycles, sample=0.45):
     # power, time-weighted because ngspice steps unevenly
     power = waves.average(waves["vdd"] * waves["ivdd"], start, start + cycles * period)
 
+    # the hold rail starts without its line load, so its drop is read over the second half
+    drop = waves.average(waves["vdd"] - waves["vddh"], start + cycles // 2 * period,
+                         start + cycles * period)
+
     figures = {
         "map_error_pct": map_error,
         "wrong_decisions": wrong,
@@ -60,6 +64,7 @@ def measure(waves, period, start, cycles, sample=0.45):
         "x_peak_ratio": ratio.max(),
         "toggles_min": int(toggles.min()),
         "power_mw": 1e3 * power,
+        "vddh_drop_mv": 1e3 * drop,
         "code_errors": code_errors,
         "a_ua": 1e6 * a.mean(),
         "ones_fraction": bits.mean(),

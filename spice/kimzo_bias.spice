@@ -47,23 +47,34 @@ XCPB9 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=
 XCPB10 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XCPB1
 
 * quiet hold rail
-* vddh supplies only the drivers of the lines that are high while a cell holds, and the switch
-* pfets' n-wells. 22 kohm and 75 pf make 1.66 us, so a supply step moves vddh by 3% within a 50 ns
-* hold, and the lines' 0.1 pc a period drops it about 20 mv below vdd.
-XRH vdd vddh vss sky130_fd_pr__res_xhigh_po w=0.69 l=7 $ 22 kohm, 19 kohm at 85 c still gives 1.4 us
-XCH1 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 9.4 pf of gate, l=20 keeps its channel near 1 ns
-XCH2 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
-XCH3 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
-XCH4 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
-XCH5 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
-XCH6 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
-XCH7 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
-XCH8 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCH1
+* vddh supplies the final drivers of the four phase lines and the switch pfets' n-wells, so the
+* switches and their dummies take and return charge at one level whatever vdd does. The lines of
+* three channels draw about 0.47 pc a period, so 6 kohm keeps vddh within 30 mv of vdd, and 267 pf
+* keep the time constant above 1.25 us at 85 c, where a supply step moves vddh by less than 4%
+* within a 50 ns hold.
+XRH vdd vddh vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.9 $ 6 kohm at 27 c, 5.1 kohm at 85 c and 7 kohm at -40 c
+XCH1 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.7 pf of gate, l=20 keeps its channel near 1 ns
+XCH2 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH3 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH4 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH5 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH6 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH7 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH8 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH9 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH10 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH11 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH12 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH13 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH14 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH15 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH16 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
+XCH17 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ as XCH1
 
 * start-up
 * the diode lifts vddh to within a vt of vdd at power-up, so only the last 0.4 v waits on the filter;
 * it stays off with vddh tens of millivolts below vdd
-XMPH vddh vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its junction adds femtofarads to 75 pf
+XMPH vddh vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its junction adds femtofarads to 267 pf
 
 * wire loads
 * pbias and pcas run between vdd shields, so their wiring is loaded to vdd

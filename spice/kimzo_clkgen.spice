@@ -79,20 +79,22 @@ ctrk_n trk_n vss 2f
 crsk_n rsk_n vss 2f
 
 * output pairs
+* the four phase drivers run from vddh, so a supply step neither reaches a held gate nor changes
+* the charge that a switch and its dummies exchange when a cell samples
 * both drivers of a pair switch from the same level
 * the one-stage side is a nand2 with an input tied high, whose stacked pull-down makes up for the first stage of the clkbuf side
 xph1_split1 ph1_int tie_hi vss vss vdd vdd ph1_split1 sky130_fd_sc_hd__nand2_1
 xph1_split2 ph1_int vss vss vdd vdd ph1_split2 sky130_fd_sc_hd__clkbuf_1
 cph1_split1 ph1_split1 vss 1f
 cph1_split2 ph1_split2 vss 1f
-xph1_drive ph1_split1 vss vss vdd vdd ph1 sky130_fd_sc_hd__clkinv_4
+xph1_drive ph1_split1 vss vss vddh vddh ph1 sky130_fd_sc_hd__clkinv_4
 xph1b_drive ph1_split2 vss vss vddh vddh ph1b sky130_fd_sc_hd__clkinv_4
 
 xph2_split1 ph2_int tie_hi vss vss vdd vdd ph2_split1 sky130_fd_sc_hd__nand2_1
 xph2_split2 ph2_int vss vss vdd vdd ph2_split2 sky130_fd_sc_hd__clkbuf_1
 cph2_split1 ph2_split1 vss 1f
 cph2_split2 ph2_split2 vss 1f
-xph2_drive ph2_split1 vss vss vdd vdd ph2 sky130_fd_sc_hd__clkinv_4
+xph2_drive ph2_split1 vss vss vddh vddh ph2 sky130_fd_sc_hd__clkinv_4
 xph2b_drive ph2_split2 vss vss vddh vddh ph2b sky130_fd_sc_hd__clkinv_4
 
 xph1s_split1 ph1s_n tie_hi vss vss vdd vdd ph1s_split1 sky130_fd_sc_hd__nand2_1

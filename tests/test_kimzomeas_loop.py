@@ -11,6 +11,8 @@ CYCLES = 40
 STEERING = (1.0e-5, 1.01e-5, 0.99e-5)
 SEEDS = (0.25, -0.5, 0.75)
 POWER_MW = 1e3 * VDD * 0.4075e-3
+# the rail falls linearly from 20 mV to 30 mV below vdd; mean over the second half of the cycles
+DROP_MV = 20 + 10 * 30 / 41
 
 
 def code_of(bits):
@@ -61,6 +63,7 @@ def write_orbit(bench, name, x, bits, codes, order=(0, 1, 2)):
     current = np.tile([1e-3, 1e-3, 0.25e-3, 0.25e-3], CYCLES + 1)
     signals["ivdd"] = (np.concatenate(([0.0], np.ravel(cycles[:, None] + offsets), [stop])),
                        np.concatenate(([0.25e-3], current, [0.25e-3])))
+    signals["vddh"] = (np.array([0.0, START, stop]), np.array([VDD, VDD - 0.02, VDD - 0.03]))
     dense = np.ravel(cycles[:, None] + np.linspace(0, 0.2 * PERIOD, 21))
     return bench.write(name, signals, dense)
 
@@ -86,6 +89,7 @@ def test_ideal_orbit(bench, order):
     assert result["distinct_min"] == min(distinct)
     assert result["a_ua"] == pytest.approx(10.0, rel=1e-5)
     assert result["power_mw"] == pytest.approx(POWER_MW, rel=1e-6)
+    assert result["vddh_drop_mv"] == pytest.approx(DROP_MV, rel=1e-6)
     assert result["ones_fraction"] == pytest.approx(bits.mean(), rel=1e-5)
     transitions = toggles.sum() / (3 * (CYCLES - 1))
     assert result["transition_fraction"] == pytest.approx(transitions, rel=1e-5)

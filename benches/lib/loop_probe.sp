@@ -37,3 +37,4 @@ let ibo3 = (@m.xdut.xch3.xsteer.xmbin.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut
 let ist3 = @m.xdut.xch3.xsteer.xmapx.msky130_fd_pr__pfet_01v8_lvt[id] * sg_ap / (abs(sg_ap) + 1e-7) - @m.xdut.xch3.xsteer.xmanx.msky130_fd_pr__nfet_01v8_lvt[id] * sg_an / (abs(sg_an) + 1e-7)
 let d1 = v(xdut.d1)
 let d0 = v(xdut.d0)
+let vddh = v(xdut.vddh)

@@ -1,5 +1,5 @@
 * saved nodes and route currents of the three channels
-.save v(dout1) v(dout2) v(dout3) v(xdut.d1) v(xdut.d0) v(vdd) i(vsupply) v(clk)
+.save v(dout1) v(dout2) v(dout3) v(xdut.d1) v(xdut.d0) v(vdd) v(xdut.vddh) i(vsupply) v(clk)
 .save v(xdut.xch1.xo) v(xdut.xch1.bo) v(xdut.xch1.xin) v(xdut.xch1.sense) v(xdut.xch1.dump)
 .save v(xdut.xch2.xo) v(xdut.xch2.bo) v(xdut.xch2.xin) v(xdut.xch2.sense) v(xdut.xch2.dump)
 .save v(xdut.xch3.xo) v(xdut.xch3.bo) v(xdut.xch3.xin) v(xdut.xch3.sense) v(xdut.xch3.dump)
