@@ -18,8 +18,8 @@ Block diagram
 
 ::
 
-    iref ──> kimzo_bias ══ pbias pcas nbias ncas ══> three channels, clock generator
-    clk, rst_n ──> kimzo_clkgen ── ph1 ph2 ph1s trk rsk and complements ──> three channels
+    iref ──> kimzo_bias ══ pbias pcas nbias ncas, quiet hold rail vddh ══> three channels, clock generator
+    clk, rst_n ──> kimzo_clkgen ── ph1 ph2 (on vddh), ph1s trk rsk and complements ──> three channels
 
     kimzo_channel (three instances)
       kimzo_core: cell 1 (tracks xin in ph1) ─ copy switch (ph2) ─ cell 2 ─> xo
@@ -56,7 +56,8 @@ Ports
    * - rst_n
      - input
      - Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it
-       low for at least 3 µs after iref starts, while the decoupled bias lines settle
+       low for at least 5 µs after vdd and iref start, while the decoupled bias lines and the hold rail
+       settle
    * - d_force_en, d_force1, d_force0
      - input
      - Test: with d_force_en high, D1 = d_force1 and D0 = d_force0. Change them in ph2 (clk low)

@@ -79,6 +79,54 @@ taken out. The cure is a faster cell 2 (its settle2_ns is 28 ns at tt against 8.
 because its gate carries the mirror's four units as well) and a J source with less drain
 capacitance to the n-well, which has not been tried yet.
 
+The quiet hold rail
+-------------------
+In hold the nfet dummy's gate and the pfet switch's gate sit on the line that is high, and the
+switch pfets' junctions on g sit in an n-well, all at vdd, so a 100 mV step moved a held gate by
+about 0.36 mV (5.4% to 9.0% of A at the six points, extracted core, commit 3d79999). kimzo_bias now
+makes vddh through an RC filter (xhigh poly resistor into nfet gate capacitance, with a pfet diode
+that lifts vddh to within a threshold of vdd at power-up), the switch pfets of both cells and the
+copy switch sit in n-wells of their own on vddh, and the phase drivers of kimzo_clkgen run from it.
+
+The supply_step bench now repeats its run four times, each with one path held at its level before
+the steps while the rest of the channel sees them: the phase lines (their drivers' rail), the
+switch n-wells, the core's bias lines (pbias and pcas following vdd exactly, ncas held), and the
+core's vdd (J and the mirror's p units, with their bias lines held). The difference from the run
+with nothing held is that path's share, and the shares that the bias lines and J leave are printed
+as rail_pct. The bench also carries the phase-line load of the other two channels, so the rail
+sees the IP's line charge.
+
+Attempts, each aimed at the largest share that the bench printed:
+
+1. Only the drivers of ph1b and ph2b (the lines high in hold) on vddh, 22 kohm and 75 pF. At tt
+   27 C (schematic) the largest shift fell to 1.17% of A, with 0.01% to 0.05% through the lines and
+   the n-wells. The largest share was the rest, -1.9% of A, for a step 5 ns into ph2. Hand runs that
+   held the clock generator's own supply gave -1.5% of it: the step changed the high level of ph2,
+   and with it the charge that cell 2's nfet switch returns when cell 2 samples, while its dummy,
+   on the lagging rail, did not follow. Splitting the lines between vdd and a rail that lags by
+   1.6 us breaks the charge balance of every sample taken within about a microsecond of a step.
+2. All four phase drivers on vddh, so that each switch and its dummies exchange charge at one
+   level. The lines then draw about 0.47 pC a period (clkgen bench loads), so the filter became
+   6 kohm and 267 pF (17 nfet gates of 100/20 um, about 34,000 um2), for 1.37 us at 85 C and a drop
+   of about 28 mV. At tt 27 C the rest fell from -1.9% to 0.04% of A and the largest shift to 1.07%.
+   At the six points on the extracted core supply_step reads 0.63% to 2.98% of A (2.65% to 2.98%
+   at 85 C), and rail_pct 0.11% to 0.55%. The largest share at every point is now J, 1.06% to
+   2.51% of A, for a step about 8 ns before the end of ph2, when cell 2 samples within nanoseconds
+   of the step; steps in ph1 and early in ph2 read 0.04% to 0.60%.
+
+The J share is the core's own vdd: the p+ drains of the J cascodes (five 6.4 um units on each
+cell's drain) sit in the vdd n-well, so a step puts its junction charge on xin and xo while cell 2
+tracks, and cell 2's held gate has not settled it out 8 ns later, least of all at 85 C. Moving the
+J stacks' n-well onto vddh would trade that for a body effect of about 20 mV on their thresholds
+while the rail lags, which is a larger error. The levers left are a J with less drain junction
+on the cells' drains and a faster cell 2, both in the drawn core; neither is tried yet, so this is
+two attempts, not three, and supply_step stays in signoff/pending.
+
+At power-up the diode brings vddh to within about 0.45 V of vdd, and the filter closes the rest to
+30 mV in about 2.6 time constants, 4.0 us at 27 C and 4.9 us at -40 C. These are computed from the
+resistor and gate capacitance; no start-up run was made. rst_n must therefore stay low for at
+least 5 us after power-up, against 3 us for the bias lines alone.
+
 Kit flip-flops mis-resolve at a 0.5 ns time step
 ------------------------------------------------
 norm at tt and -40 C reports 2 wrong periods, and the loop at the same point 3 cycles whose code

@@ -238,3 +238,61 @@ Each finding below names the run that now covers it.
      - make loop prints the figures and the three streams, then exits non-zero and says that a row
        missed.
      - make loop on a fresh clone with an empty HOME.
+
+Review of the corners run and the hold rail
+-------------------------------------------
+
+The whole run of the corners work and the plan for a quiet hold rail were read again as netlists,
+benches and the CI script. The findings of that reading that apply to this single-iteration
+channel are below; the two-iteration channel is not landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2
+     - 5.4% to 9.0% of A of supply step on the extracted core. The held gate moved about 0.36 mV
+       per 100 mV through the nfet dummy, whose gate is at vdd in hold, and through the switch
+       pfets' n-well junctions, while the recorded attempts had decoupled or compensated pbias.
+     - high
+     - The switch pfets sit in n-wells on the quiet hold rail vddh, and all four phase drivers run
+       from it (only the hold-high lines on the rail broke the switches' charge balance for a
+       step just before a cell samples). The bench prints each path's share. Not met: 0.63% to
+       2.98% of A, the largest share now J's drain junctions while cell 2 samples (design notes,
+       the quiet hold rail).
+     - supply_step at six points with its shares; hold_rail (rail_pct at tt, -40 C and 85 C) with
+       the planted fault hold_line_driver_on_vdd; supply_step in signoff/pending.
+   * - G6
+     - `.ci/run` checked ngspice, Magic, KLayout and the flow's tools but not FLOW_HOME or PDK_ROOT,
+       so a bare environment failed deep inside a test.
+     - low
+     - `.ci/run` checks both variables, the folders they name and the kit and flow folders that
+       the benches and the flow test read, and says which is missing.
+     - `.ci/run` with each variable unset and with a wrong folder (run by hand, exit 1 with the
+       message).
+   * - G7
+     - The C1 row said the code is registered on the rising edge, which F6 had moved.
+     - low
+     - C1 now describes the two falling-edge dfrtp registers that are built.
+     - norm (code_hold) and loop (code_timing) at six points.
+   * - T2
+     - An RC rail that carries every switch line sags by hundreds of millivolts, and the switches
+       lose their drive at ss.
+     - high
+     - Only the four phase drivers (about 0.47 pC a period for three channels) and the switch
+       n-wells are on vddh, through 6 kohm into 267 pF. The sense, track and reset lines stay on
+       vdd.
+     - loop vddh_drop_mv (mean drop over the second half of the run), settling at ss.
+   * - T4
+     - The supply-step budget of 0.44% direct coupling plus 0.63% from the rail exceeded 0.5%.
+     - medium
+     - The drawn core has no extracted coupling from vdd to g1 or g2 (0.84 and 0.63 fF before),
+       0.7 fF to vddh, and the rail moves less than 4% of a step in a 50 ns hold at 85 C. The
+       rail's share is 0.11% to 0.55% of A. The budget left no room for J, which is now the
+       largest share.
+     - hold_rail and supply_step's shares at six points.

@@ -130,8 +130,10 @@ def measure(waves, a, held_runs):
     for name, values in lines.items():
         figures[f"{name}_mv"] = max(np.abs(values))
 
-    # shares at the largest shift in each cell's hold
+    # shares at the largest shift in each cell's hold; what the bias lines and J leave is the part
+    # that the quiet hold rail is there to remove
     cells = [holding_cell(waves, step) for step in found]
+    rail = []
     for cell in (1, 2):
         steps = [k for k, c in enumerate(cells) if c == cell]
         if not steps:
@@ -147,8 +149,11 @@ def measure(waves, a, held_runs):
             held[path] = held_shift(run, steps_held[worst], a)
         figures[f"cell{cell}_step"] = worst + 1
         figures[f"cell{cell}_shift_pct"] = shifts[worst]
-        for path, share in path_shares(shifts[worst], held).items():
+        shares = path_shares(shifts[worst], held)
+        for path, share in shares.items():
             figures[f"cell{cell}_{path}_pct"] = share
+        rail.append(abs(shifts[worst] - shares["bias"] - shares["j"]))
+    figures["rail_pct"] = max(rail)
 
     for k, shift in enumerate(shifts, 1):
         figures[f"shift_{k}_pct"] = abs(shift)

@@ -260,9 +260,12 @@ def read_supply(spec, corners):
         raise PlotError(f"{chosen.folder}: the shifts of supply_step.dat "
                         f"({', '.join(f'{shift:.4g}' for shift in shifts)}%) differ from post.log")
 
+    shares = {cell: [printed(figures, f"cell{cell}_{path}_pct", path) for path in supply.PATHS]
+              for cell in (1, 2)}
+
     shown = ends >= ends[first[-1]] - 2 * supply.period(waves)
     return {
-        "point": chosen, "netlist": netlist([chosen]), "worst": worst,
+        "point": chosen, "netlist": netlist([chosen]), "worst": worst, "shares": shares,
         "ends": ends[shown], "held": 100 * (held[shown] - reference) / A,
         "time": waves.time, "vdd": waves["vdd"],
         "shifts": [(ends[index], 100 * (held[index] - reference) / A, shift) for _, index, shift in pairs],
@@ -270,7 +273,8 @@ def read_supply(spec, corners):
 
 
 def plot_supply(run, limit):
-    figure, axes = plt.subplots(figsize=(5, 4), dpi=80)
+    figure, (axes, share_axes) = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=72,
+                                              gridspec_kw={"width_ratios": [5, 3]})
     supply_axes = axes.twinx()
     inside = run["time"] >= run["ends"][0] - 20e-9
     supply_axes.plot(1e9 * run["time"][inside], run["vdd"][inside], color="0.6", linewidth=0.8)
@@ -295,6 +299,17 @@ def plot_supply(run, limit):
     axes.set_title(f"supply_step bench, {point.label}, {run['netlist']}\n"
                    f"from before the first 100 mV step; shift per step in red, "
                    f"worst {run['worst']:.2f}% (limit {limit:g}%)", fontsize=8)
+
+    # each path's share of the largest shift in each cell's hold
+    positions = np.arange(len(supply.PATHS))
+    for offset, cell in ((-0.2, 1), (0.2, 2)):
+        share_axes.bar(positions + offset, run["shares"][cell], width=0.4, label=f"cell {cell}")
+    share_axes.axhline(0, color="k", linewidth=0.6)
+    share_axes.set_xticks(positions, ["lines", "n-wells", "bias", "J", "rest"], fontsize=8)
+    share_axes.set_ylabel("share of the shift (% of A)")
+    share_axes.grid(axis="y", linewidth=0.3)
+    share_axes.legend(fontsize=7, frameon=False)
+    share_axes.set_title("share of each path, largest step of each cell", fontsize=8)
     figure.tight_layout()
     return figure
 

@@ -50,7 +50,7 @@ XCPB10 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd
 * vddh supplies the final drivers of the four phase lines and the switch pfets' n-wells, so the
 * switches and their dummies take and return charge at one level whatever vdd does. The lines of
 * three channels draw about 0.47 pc a period, so 6 kohm keeps vddh within 30 mv of vdd, and 267 pf
-* keep the time constant above 1.25 us at 85 c, where a supply step moves vddh by less than 4%
+* keep the time constant at 1.37 us at 85 c, where a supply step moves vddh by less than 4%
 * within a 50 ns hold.
 XRH vdd vddh vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.9 $ 6 kohm at 27 c, 5.1 kohm at 85 c and 7 kohm at -40 c
 XCH1 vss vddh vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.7 pf of gate, l=20 keeps its channel near 1 ns

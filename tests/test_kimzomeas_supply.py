@@ -124,6 +124,9 @@ def test_path_shares(bench, shifts):
         assert result[f"cell{cell}_shift_pct"] == pytest.approx(shifts[step], rel=1e-6)
         for path, share in SHARES.items():
             assert result[f"cell{cell}_{path}_pct"] == pytest.approx(share * shifts[step], abs=1e-6)
+    rail = SHARES["line"] + SHARES["well"] + SHARES["rest"]
+    expected = rail * max(abs(shifts[worst]), abs(shifts[2]))
+    assert result["rail_pct"] == pytest.approx(expected, abs=1e-6)
 
 
 def test_missing_held_run(bench):

@@ -29,7 +29,8 @@ def write_run(folder, figures, cells, log="post.log"):
 
 def write_supply_data(path):
     time = np.arange(0, 1e-6, 0.5e-9)
-    vdd = 1.8 + np.interp(time, [0, 425e-9, 426e-9, 625e-9, 626e-9, 1e-6], [0, 0, 0.1, 0.1, 0, 0])
+    vdd = 1.8 + np.interp(time, [0, 425e-9, 426e-9, 625e-9, 626e-9, 770e-9, 771e-9, 1e-6],
+                          [0, 0, 0.1, 0.1, 0, 0, 0.1, 0.1])
     ph1 = vdd * np.interp(time % 1e-7, [0, 3e-9, 4e-9, 49e-9, 50e-9, 1e-7], [0, 0, 1, 1, 0, 0])
     ixo = -11.6e-6 + 0.03e-6 * ((time > 430e-9) & (time < 630e-9))
     columns = {"vdd": vdd, "ph1": ph1, "ixo": ixo, "ibo": np.full_like(time, -2.9e-6),
@@ -51,7 +52,10 @@ def run(tmp_path):
     folder = root / "supply_step" / "tt_temp_85"
     folder.mkdir(parents=True)
     write_supply_data(folder / "supply_step.dat")
-    figures = supply.measure(read_waves(folder / "supply_step.dat", supply.COLUMNS), 1e-5)
+    for path in supply.HELD:
+        write_supply_data(folder / f"supply_step_{path}.dat")
+    held = {path: read_waves(folder / f"supply_step_{path}.dat", supply.HELD_COLUMNS) for path in supply.HELD}
+    figures = supply.measure(read_waves(folder / "supply_step.dat", supply.COLUMNS), 1e-5, held)
     (folder / "post.log").write_text("".join(f"{name} = {cli.text(value)}\n" for name, value in figures.items()))
     (folder / "cells.spice").write_text(EXTRACTED)
 
@@ -111,7 +115,8 @@ def test_missing_sample_fails(run):
     ("slope/ss_temp_-40/post.log", "b0_pos = 1.2\n", "b0_neg is printed 0 times"),
     ("model/ff_comp_offset_pct_5/command.log", "ones_fraction = 0.5\ntransition_fraction = 0.5\n",
      "ones_fraction is printed 1 times, not 3"),
-    ("supply_step/tt_temp_85/post.log", "hold_shift_pct = 0.3\nsteps = 2\nshift_1_pct = 0.3\nshift_2_pct = 0.1\n",
+    ("supply_step/tt_temp_85/post.log",
+     "hold_shift_pct = 0.3\nsteps = 3\nshift_1_pct = 0.3\nshift_2_pct = 0.1\nshift_3_pct = 0.2\n",
      "differ from post.log"),
 ])
 def test_bad_figures_fail(run, path, text, message):

@@ -21,8 +21,8 @@ specification at every corner, the production test mode, the noise estimate and 
 
 ## Block diagram
 
-    iref ──> kimzo_bias ══ pbias pcas nbias ncas ══> three channels, clock generator
-    clk, rst_n ──> kimzo_clkgen ── ph1 ph2 ph1s trk rsk and complements ──> three channels
+    iref ──> kimzo_bias ══ pbias pcas nbias ncas, quiet hold rail vddh ══> three channels, clock generator
+    clk, rst_n ──> kimzo_clkgen ── ph1 ph2 (on vddh), ph1s trk rsk and complements ──> three channels
 
     kimzo_channel (three instances)
       kimzo_core: cell 1 (tracks xin in ph1) ─ copy switch (ph2) ─ cell 2 ─> xo
@@ -33,14 +33,14 @@ specification at every corner, the production test mode, the noise estimate and 
 
 | Block | File | Contents |
 |---|---|---|
-| kimzo_bias | spice/kimzo_bias.spice | Cascode bias lines from the 10 µA reference, which enters on nbias, each decoupled to its own rail (about 16 pF on pbias); ncas comes from a 40 µA leg, so the cascodes' signal kicks leave it no memory |
-| kimzo_memcell | spice/kimzo_memcell.spice | Second-generation switched-current cell, five nfet_01v8_lvt units at J = 40 µA, cascodes, transmission gate with half-size dummies |
+| kimzo_bias | spice/kimzo_bias.spice | Cascode bias lines from the 10 µA reference, which enters on nbias, each decoupled to its own rail (about 16 pF on pbias); ncas comes from a 40 µA leg, so the cascodes' signal kicks leave it no memory. The quiet hold rail vddh: 6 kΩ into 267 pF of nfet gates (1.37 µs at 85 C), with a start-up diode |
+| kimzo_memcell | spice/kimzo_memcell.spice | Second-generation switched-current cell, five nfet_01v8_lvt units at J = 40 µA, cascodes, transmission gate with half-size dummies; the switch pfets' n-well is on vddh |
 | kimzo_mirror | spice/kimzo_mirror.spice | 1 + D0 + 2·D1 units on cell 2's held gate, each with a matched p unit that cancels its share of J at a common node, so only X/5 a unit is steered to bo or the dump |
 | kimzo_core | spice/kimzo_core.spice, layout/kimzo_core.py | Cell 1, the copy switch, cell 2 and the slope mirror; the drawn block, simulated extracted |
 | kimzo_steer | spice/kimzo_steer.spice | Routes of xo and bo (4 µm lvt nfet halves into xin and the dump), the ±A steering (the +A source steered by pfets), the dump (a diode-connected copy of a memory cell) and the reset seeds |
 | kimzo_comp | spice/kimzo_comp.spice | Current comparator: clamped sense node reset to the cells' level, preamp with a servo-set current, latch, decision register |
 | kimzo_norm | spice/kimzo_norm.spice | Kit cells: maj3, xor3, two dfrtp code registers on the falling clock edge, mux2 test force |
-| kimzo_clkgen | spice/kimzo_clkgen.spice | Kit cells and bias-starved MIM delays: non-overlapping ph1 and ph2, the sense window, reset synchronizer |
+| kimzo_clkgen | spice/kimzo_clkgen.spice | Kit cells and bias-starved MIM delays: non-overlapping ph1 and ph2, whose four final drivers run from vddh, the sense window, reset synchronizer |
 | kimzo_channel, kimzo_top | spice/ | Wiring only |
 
 ## Ports of kimzo_top
@@ -50,7 +50,7 @@ specification at every corner, the production test mode, the noise estimate and 
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | iref | input | 10 µA reference current into the IP |
 | clk | input | 10 MHz clock, 50% duty |
-| rst_n | input | Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it low for at least 3 µs after iref starts, while the decoupled bias lines settle |
+| rst_n | input | Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it low for at least 5 µs after vdd and iref start, while the decoupled bias lines and the hold rail settle |
 | d_force_en, d_force1, d_force0 | input | Test: forces the slope code |
 | dout1, dout2, dout3 | output | Bit streams, valid about 15 ns after the rising edge of clk |
 
