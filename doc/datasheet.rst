@@ -34,6 +34,12 @@ J = 40 µA. Cell 2 holds J − X(n), so its drain delivers +X(n) in ph1, while t
 of matched units. The comparator integrates X(n) on a clamped sense node during ph1s, and the
 steering then adds −A·s(n) before cell 1 tracks X(n + 1).
 
+The final drivers of ph1, ph1b, ph2 and ph2b and the n-wells of the switch pfets run from vddh, an
+RC-filtered copy of vdd made in kimzo_bias (6 kΩ into 267 pF of nfet gates, 1.37 µs at 85 C, a few
+tens of millivolts below vdd with the lines switching). A supply step then reaches a held gate only
+as the rail's slow drift, less than 4% of the step within a 50 ns hold, and each switch and its
+dummies take and return their charge at the same level. vddh does not leave the IP.
+
 Ports
 -----
 
@@ -131,9 +137,13 @@ Rows not met
 ~~~~~~~~~~~~
 
 supply_step
-   A 100 mV supply step in hold moves the held current by 5.4% to 9.0% of A, against 1%. The bias
-   lines track vdd within 0.12 mV. The held gates couple to vdd through the switches' pfet
-   junctions and the nfet dummy, which is on with its gate at vdd in hold.
+   A 100 mV supply step moves the held current by 0.63% to 2.98% of A, against 1%; it was 5.4% to
+   9.0% before the quiet hold rail. The phase lines and the switch n-wells now follow vdd only
+   through vddh, and their share with everything else outside the bias lines and J (rail_pct) is
+   0.11% to 0.55%. The largest shift at every point comes from a step about 8 ns before cell 2
+   samples: the J cascodes' drain junctions sit in the vdd n-well and put charge on xin and xo
+   that cell 2 has not settled out when ph2 ends (J's share 1.06% to 2.51%, largest at 85 C).
+   Steps in ph1 and early in ph2 move the held current by 0.04% to 0.60%.
 
 transition_fraction
    Every model stream changes in about 0.74 of its bits, against 0.46 to 0.54. For 0 < X < A/B the
@@ -150,7 +160,8 @@ Power and area
 The supply power at 1.8 V, 27 C and 10 MHz is 1.25 mW (power row above, loop at tt, extracted
 core), 0.70 mA. The drawn core, one channel's two memory cells, copy switch and slope mirror, measures
 119.1 µm × 58.0 µm (6,907 µm²), from the bounding box of build/gds/kimzo_core.gds. The rest of the
-IP is not drawn.
+IP is not drawn. The hold rail's filter capacitor alone is 267 pF of nfet gates, about 34,000 µm²,
+which sets the IP's area more than the three cores do.
 
 Production test mode
 --------------------
