@@ -122,6 +122,13 @@ while the rail lags, which is a larger error. The levers left are a J with less 
 on the cells' drains and a faster cell 2, both in the drawn core; neither is tried yet, so this is
 two attempts, not three, and supply_step stays in signoff/pending.
 
+The loop at tt 27 C with the rail (extracted core, the deck that signoff wrote, run by hand because
+it passed its 35-minute time-out beside eight other simulations) gives a map error of 1.95% of A,
+no wrong decision or code error, 1.25 mW, and vddh 16.2 mV below vdd over the second half of the
+run. slope at the six points gives B errors of 0.97% to 1.65% and settling at ss 37.9 ns (-40 C)
+and 27.1 ns (85 C), against 0.90% to 1.65% and 36.6 ns and 27.4 ns before, so the dummies still
+cancel and the switches keep their drive with the phase lines about 20 mV lower.
+
 At power-up the diode brings vddh to within about 0.45 V of vdd, and the filter closes the rest to
 30 mV in about 2.6 time constants, 4.0 us at 27 C and 4.9 us at -40 C. These are computed from the
 resistor and gate capacitance; no start-up run was made. rst_n must therefore stay low for at

@@ -69,60 +69,79 @@ dout on the rising edge of clk.
 
 ## Results
 
-Figures are from the whole `.ci/run` of commit f082c99 in a clean clone with an empty HOME, which
-ended in SIGNOFF OPEN for signoff/kimzo.toml (only the rows in signoff/pending missed) and SIGNOFF
-PASS for signoff/kimzo_core.toml. Later commits change only documents, plots and the pending list's
-wording. kimzo_core is simulated from its extracted layout (capacitance only) in every transistor
-bench, and every other block from its schematic with junction areas and estimated wire loads. The
+The quiet hold rail changed the netlist after the last whole `.ci/run` that finished (commit
+f082c99, which ended in SIGNOFF OPEN for signoff/kimzo.toml and SIGNOFF PASS for
+signoff/kimzo_core.toml). A whole `.ci/run` of commit 73d5cd4 was started in a clean clone with an
+empty HOME on this machine, and every loop run in it passed its 35-minute time-out unfinished; the
+run was stopped after its slope and settling runs to leave the time for one loop run by hand (the
+same deck at tt 27 C took 72 minutes beside eight other simulations). So no whole run of this
+commit exists. Each figure below names its source:
+
+- **73d5cd4**: the runs of that whole `.ci/run` that finished (slope at six points and ten
+  samples, settling at ss).
+- **hand**: single runs made while designing, of the same netlists (signoff sim, or the deck that
+  it wrote, run by hand at tt 27 C for the loop).
+- **f082c99**: the last whole run, of the netlist before the hold rail. These figures are stale
+  for this commit and were not rerun.
+
+kimzo_core is simulated from its extracted layout (capacitance only) in every transistor bench,
+and every other block from its schematic with junction areas and estimated wire loads. The
 stream rows come from the real-number model with parameters from block runs on the extracted core.
-doc/datasheet.rst gives every row at every point; the six points are tt, ss and ff at -40 C and
-85 C.
+The six points are tt, ss and ff at -40 C and 85 C.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_typical: map error, three channels | ≤ 5% | 1.93% | loop, tt 27 C | met |
-| function_corners: map error | ≤ 5% | 1.58% to 2.13% | loop, six points | met |
-| decisions | 0 | 0 | loop, six points | met |
-| streams_distinct | ≥ 20 | 40 to 47 | loop, six points | met |
-| x_bound: peak X over A | ≤ 1.12 | 1.01 to 1.04 | loop, six points | met |
-| x_bound_mismatch | ≤ 1.12 | 1.03 to 1.07 | loop, tt, 4 samples | met |
-| bits_toggle | ≥ 1 | 67 to 74 | loop, six points | met |
-| power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | met |
-| b_ratio: worst B error | ≤ 3% | 0.90% to 1.65% | slope, six points | met |
-| b_ratio_mismatch | ≤ 3% | 0.91% to 1.34% | slope, tt, 10 samples | met |
-| settling | ≤ 45 ns | 36.6 ns (-40 C), 27.4 ns (85 C) | settling, ss | met |
-| supply_step | ≤ 1% of A | 5.39% to 8.99% | supply_step, six points | missed |
-| comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff) | comparator, schematic, 30 samples each | met |
-| model_agreement | ≤ 2% of A | 0.96% (tt), 1.46% (ss), 1.13% (ff) | model | met |
-| longest_run | ≤ 33 | 3 | model, tt, ss, ff at ±5% offset | met |
-| ones_fraction | 0.45 to 0.55 | 0.465 to 0.526 | model, tt, ss, ff at ±5% offset | met |
-| transition_fraction | 0.46 to 0.54 | 0.736 to 0.748 | model, tt, ss, ff at ±5% offset | missed |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | test_logic | met |
-| logic_slack_slow, logic_slack_fast | ≥ 0 ns | 0.668 ns, 0.241 ns | test_flow, 5% derate | met |
-| logic_routed | 0 | 0 | test_flow | met |
-| clock_20mhz (stretch) | ≤ 5% | 1.88% | loop20, tt 27 C, 50 cycles | met |
-| spectrum_flat (stretch) | ≤ 3 dB | 14.3 to 15.9 dB | model | missed |
-| code_timing (project row) | 0 | 0 | loop, six points | met |
-| code_hold, norm_code, norm_reset, clock_modes (project rows) | 0 | 0 | norm and clkgen, six points | met |
-| clock_gap12, clock_gap21 (project rows) | ≥ 2 ns | 2.24 ns worst | clkgen, ff 85 C | met |
-| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.06% | slope, tt, extracted | met |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical: map error, three channels | ≤ 5% | 1.95% | loop, tt 27 C | hand | met |
+| function_corners: map error | ≤ 5% | 1.58% to 2.13% | loop, six points | f082c99 | stale |
+| decisions | 0 | 0 (tt 27 C); 0 | loop | hand; f082c99 | stale at six points |
+| streams_distinct | ≥ 20 | 54 (tt 27 C); 40 to 47 | loop | hand; f082c99 | stale at six points |
+| x_bound: peak X over A | ≤ 1.12 | 1.02 (tt 27 C); 1.01 to 1.04 | loop | hand; f082c99 | stale at six points |
+| x_bound_mismatch | ≤ 1.12 | 1.03 to 1.07 | loop, tt, 4 samples | f082c99 | stale |
+| bits_toggle | ≥ 1 | 73 (tt 27 C); 67 to 74 | loop | hand; f082c99 | stale at six points |
+| power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | hand | met |
+| b_ratio: worst B error | ≤ 3% | 0.97% to 1.65% | slope, six points | 73d5cd4 | met |
+| b_ratio_mismatch | ≤ 3% | 0.97% to 1.28% | slope, tt, 10 samples | 73d5cd4 | met |
+| settling | ≤ 45 ns | 37.9 ns (-40 C), 27.1 ns (85 C) | settling, ss | 73d5cd4 | met |
+| supply_step | ≤ 1% of A | 0.63% to 2.98% | supply_step, six points | hand | missed |
+| comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff); 0.97% at tt without mismatch | comparator, schematic | f082c99; hand | stale |
+| model_agreement | ≤ 2% of A | 0.91% (tt); 1.46% (ss), 1.13% (ff) | model | hand; f082c99 | stale at ss and ff |
+| longest_run | ≤ 33 | 3 | model, tt at ±5% offset | hand | met at tt |
+| ones_fraction | 0.45 to 0.55 | 0.465 to 0.525 | model, tt at ±5% offset | hand | met at tt |
+| transition_fraction | 0.46 to 0.54 | 0.735 to 0.743 | model, tt at ±5% offset | hand | missed |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | test_logic | f082c99 | met, logic unchanged |
+| logic_slack_slow, logic_slack_fast | ≥ 0 ns | 0.668 ns, 0.241 ns | test_flow, 5% derate | f082c99 | met, logic unchanged |
+| logic_routed | 0 | 0 | test_flow | f082c99 | met, logic unchanged |
+| clock_20mhz (stretch) | ≤ 5% | 1.88% | loop20, tt 27 C, 50 cycles | f082c99 | stale |
+| spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 15.4 dB | model, tt | hand | missed |
+| code_timing (project row) | 0 | 0 (tt 27 C); 0 | loop | hand; f082c99 | stale at six points |
+| code_hold, norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | f082c99 | met, kimzo_norm unchanged |
+| clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.82 ns and 2.84 ns at tt 27 C; 2.24 ns worst | clkgen | hand; f082c99 | stale at six points |
+| hold_rail (project row) | ≤ 0.5% of A | 0.29% (-40 C), 0.11% (85 C) | supply_step, tt | hand | met |
+| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.06% | slope, tt, extracted | f082c99 | stale |
 
-The map error with mismatch is 2.6% to 3.8% (loop, tt, 4 samples). The +A source is 5% stronger
-than the -A sink, which brings the model's ones fraction from 0.446 up to 0.465 at -5% comparator
-offset and adds about 1% of A to the map error, since the error is judged against one A for both
-signs. The two missed rows stand in signoff/pending with their best figures, and doc/design_notes.rst
-records three attempts on each. The supply step couples to the held gates through the switches'
-pfet junctions and the nfet dummy. The transition fraction misses because the map's sign stream is
+The drawn core of this commit passes the kit's KLayout DRC and Magic DRC with no error, matches its
+schematic in LVS and extracts (signoff/kimzo_core.toml with --only drc,lvs,pex, run by hand). The
+hold rail sits 16.2 mV below vdd with the lines of three channels switching (loop, tt 27 C, mean
+over the second half of the run). The planted fault hold_line_driver_on_vdd moves rail_pct to
+0.98% at tt 85 C and 1.32% at tt -40 C (the deck that signoff wrote, with the patch applied by
+hand and only the bias and J runs held); the sign-off's faults check did not run.
+
+The +A source is 5% stronger than the -A sink, which brings the model's ones fraction from 0.446
+up to 0.465 at -5% comparator offset and adds about 1% of A to the map error, since the error is
+judged against one A for both signs. The missed rows stand in signoff/pending with their best
+figures. supply_step has two recorded attempts in doc/design_notes.rst (the quiet hold rail), and
+transition_fraction three. The transition fraction misses because the map's sign stream is
 anti-persistent. The comparator bench and the model bench take their phases from ideal sources at
-the clkgen bench's edge times, so their figures do not include kimzo_clkgen's own skews. All four
-planted faults were caught in the same run.
+the clkgen bench's edge times, the phase lines at the level of vddh, so their figures do not
+include kimzo_clkgen's own skews.
 
 ![Return map at tt](doc/return_map_tt.png)
 
 The return map above is X(n + 1) against X(n) of the three channels in the loop bench at tt and
-27 C (extracted core, the run above), each point coloured by the slope code of its cycle, over the
-ideal map for each code. `make plots` redraws it and the datasheet's plots from the last whole run
-with scripts/plot_return_map.py and scripts/plot_datasheet.py, which need matplotlib.
+27 C (extracted core, the hand run of this netlist in the table), each point coloured by the slope
+code of its cycle, over the ideal map for each code. `make plots` redraws it and the datasheet's
+plots from the last whole run with scripts/plot_return_map.py and scripts/plot_datasheet.py, which
+need matplotlib; the datasheet's plots are still those of f082c99.
 
 ## Use
 
@@ -148,7 +167,8 @@ generated by benches/settling_gen.py.
 The crossings of the specification's ranges are run outside CI by `make crossings`: fast and hot at
 the low supply (ff, 1.62 V, 85 C) and slow and cold at the high supply (ss, 1.98 V, -40 C). Both
 were run on the sources of commit 81af267 (extracted core). They have not been run again since the
-+A source was made 5% stronger and the loop and slope benches were shortened (commit 5275bb0).
++A source was made 5% stronger and the loop and slope benches were shortened (commit 5275bb0), nor
+since the quiet hold rail, so the figures below are stale.
 
 | Row | Limit | ff, 1.62 V, 85 C | ss, 1.98 V, -40 C |
 |---|---|---|---|
@@ -216,6 +236,16 @@ as ci_cpu in signoff/pending). The run of 5275bb0 had taken 221.9 CPU-minutes; t
 stopped the kit flip-flop flips that had cost a cycle of steering at ff 85 C, takes about 1.8 times
 the loop's time points. A 2-core machine would not finish within CI's 120 minutes, and none was
 tried.
+
+This machine is slower than the one of that run. With eight simulations side by side a loop run
+did not finish within its 35-minute time-out (the tt 27 C run took 72 minutes by hand beside eight
+others), a slope run took about 8 minutes and a settling run about 9, and one supply_step point
+(five runs of the channel since the bench prints each path's share) about 22 minutes. The time-outs
+of slope, settling and supply_step were set to 25, 25 and 45 minutes from those times; the loop's
+stays at 35 minutes, which no run here could meet. The supply_step shares add about four times the
+bench's former cost at each of its six points, and the planted fault hold_line_driver_on_vdd reruns
+two of them. The whole `.ci/run` of 73d5cd4 was stopped after its slope and settling runs, so it
+gives no CPU sum.
 
 ## Model and production test logic
 
