@@ -126,8 +126,10 @@ The loop at tt 27 C with the rail (extracted core, the deck that signoff wrote, 
 it passed its 35-minute time-out beside eight other simulations) gives a map error of 1.95% of A,
 no wrong decision or code error, 1.25 mW, and vddh 16.2 mV below vdd over the second half of the
 run. slope at the six points gives B errors of 0.97% to 1.65% and settling at ss 37.9 ns (-40 C)
-and 27.1 ns (85 C), against 0.90% to 1.65% and 36.6 ns and 27.4 ns before, so the dummies still
-cancel and the switches keep their drive with the phase lines about 20 mV lower.
+and 27.1 ns (85 C), against 0.90% to 1.65% and 36.6 ns and 27.4 ns before. The output at zero
+input at tt 27 C is 0.77% of A against 0.82% on the netlist before (slope, one hand run of each),
+so the dummies still cancel, and the switches lose little drive with the phase lines on vddh. The
+zero-input output at the other points was not compared.
 
 At power-up the diode brings vddh to within about 0.45 V of vdd, and the filter closes the rest to
 30 mV in about 2.6 time constants, 4.0 us at 27 C and 4.9 us at -40 C. These are computed from the
