@@ -103,7 +103,7 @@ The six points are tt, ss and ff at -40 C and 85 C.
 | b_ratio_mismatch | ≤ 3% | 0.97% to 1.28% | slope, tt, 10 samples | 73d5cd4 | met |
 | settling | ≤ 45 ns | 37.9 ns (-40 C), 27.1 ns (85 C) | settling, ss | 73d5cd4 | met |
 | supply_step | ≤ 1% of A | 0.63% to 2.98% | supply_step, six points | hand | missed |
-| comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff); 0.97% at tt without mismatch | comparator, schematic | f082c99; hand | stale |
+| comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff); without mismatch 0.97% (tt), 1.96% (ss), 0.77% (ff) | comparator, schematic | f082c99; hand | stale for mismatch |
 | model_agreement | ≤ 2% of A | 0.91% (tt); 1.46% (ss), 1.13% (ff) | model | hand; f082c99 | stale at ss and ff |
 | longest_run | ≤ 33 | 3 | model, tt at ±5% offset | hand | met at tt |
 | ones_fraction | 0.45 to 0.55 | 0.465 to 0.525 | model, tt at ±5% offset | hand | met at tt |
@@ -115,12 +115,13 @@ The six points are tt, ss and ff at -40 C and 85 C.
 | spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 15.4 dB | model, tt | hand | missed |
 | code_timing (project row) | 0 | 0 (tt 27 C); 0 | loop | hand; f082c99 | stale at six points |
 | code_hold, norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | f082c99 | met, kimzo_norm unchanged |
-| clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.82 ns and 2.84 ns at tt 27 C; 2.24 ns worst | clkgen | hand; f082c99 | stale at six points |
+| clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.25 ns worst (ff 85 C) | clkgen, six points | hand | met |
 | hold_rail (project row) | ≤ 0.5% of A | 0.29% (-40 C), 0.11% (85 C) | supply_step, tt | hand | met |
-| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.06% | slope, tt, extracted | f082c99 | stale |
+| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.05% | slope, tt, extracted | hand, whole signoff/kimzo_core.toml: SIGNOFF PASS | met |
 
-The drawn core of this commit passes the kit's KLayout DRC and Magic DRC with no error, matches its
-schematic in LVS and extracts (signoff/kimzo_core.toml with --only drc,lvs,pex, run by hand). The
+The whole of signoff/kimzo_core.toml, run by hand on this netlist, ends in SIGNOFF PASS: the kit's
+KLayout DRC and Magic DRC with no error, LVS match, extraction, b_ratio_core and the planted layout
+fault, which LVS catches. The
 hold rail sits 16.2 mV below vdd with the lines of three channels switching (loop, tt 27 C, mean
 over the second half of the run). The planted fault hold_line_driver_on_vdd moves rail_pct to
 0.98% at tt 85 C and 1.32% at tt -40 C (the deck that signoff wrote, with the patch applied by
