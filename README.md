@@ -104,15 +104,15 @@ The six points are tt, ss and ff at -40 C and 85 C.
 | settling | ≤ 45 ns | 37.9 ns (-40 C), 27.1 ns (85 C) | settling, ss | 73d5cd4 | met |
 | supply_step | ≤ 1% of A | 0.63% to 2.98% | supply_step, six points | hand | missed |
 | comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff); without mismatch 0.97% (tt), 1.96% (ss), 0.77% (ff) | comparator, schematic | f082c99; hand | stale for mismatch |
-| model_agreement | ≤ 2% of A | 0.91% (tt); 1.46% (ss), 1.13% (ff) | model | hand; f082c99 | stale at ss and ff |
-| longest_run | ≤ 33 | 3 | model, tt at ±5% offset | hand | met at tt |
-| ones_fraction | 0.45 to 0.55 | 0.465 to 0.525 | model, tt at ±5% offset | hand | met at tt |
-| transition_fraction | 0.46 to 0.54 | 0.735 to 0.743 | model, tt at ±5% offset | hand | missed |
+| model_agreement | ≤ 2% of A | 0.91% (tt), 1.49% (ss), 1.12% (ff) | model | hand | met |
+| longest_run | ≤ 33 | 3 | model, tt, ss, ff at ±5% offset | hand | met |
+| ones_fraction | 0.45 to 0.55 | 0.465 to 0.525 | model, tt, ss, ff at ±5% offset | hand | met |
+| transition_fraction | 0.46 to 0.54 | 0.735 to 0.746 | model, tt, ss, ff at ±5% offset | hand | missed |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | test_logic | f082c99 | met, logic unchanged |
 | logic_slack_slow, logic_slack_fast | ≥ 0 ns | 0.668 ns, 0.241 ns | test_flow, 5% derate | f082c99 | met, logic unchanged |
 | logic_routed | 0 | 0 | test_flow | f082c99 | met, logic unchanged |
 | clock_20mhz (stretch) | ≤ 5% | 1.88% | loop20, tt 27 C, 50 cycles | f082c99 | stale |
-| spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 15.4 dB | model, tt | hand | missed |
+| spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 16.1 dB | model, tt, ss, ff | hand | missed |
 | code_timing (project row) | 0 | 0 (tt 27 C); 0 | loop | hand; f082c99 | stale at six points |
 | code_hold, norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | f082c99 | met, kimzo_norm unchanged |
 | clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.25 ns worst (ff 85 C) | clkgen, six points | hand | met |
