@@ -72,9 +72,9 @@ dout on the rising edge of clk.
 The quiet hold rail changed the netlist after the last whole `.ci/run` that finished (commit
 f082c99, which ended in SIGNOFF OPEN for signoff/kimzo.toml and SIGNOFF PASS for
 signoff/kimzo_core.toml). A whole `.ci/run` of commit 73d5cd4 was started in a clean clone with an
-empty HOME on this machine, and every loop run in it passed its 35-minute time-out unfinished; the
-run was stopped after its slope and settling runs to leave the time for one loop run by hand (the
-same deck at tt 27 C took 72 minutes beside eight other simulations). So no whole run of this
+empty HOME on this machine. The eight loop runs of its first wave passed their 35-minute time-out
+unfinished, and the run was stopped after its slope and settling runs to leave the time for loop
+runs by hand (the same deck at tt 27 C took 72 minutes beside eight other simulations). So no whole run of this
 commit exists. Each figure below names its source:
 
 - **73d5cd4**: the runs of that whole `.ci/run` that finished (slope at six points and ten
