@@ -92,12 +92,12 @@ The six points are tt, ss and ff at -40 C and 85 C.
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_typical: map error, three channels | ≤ 5% | 1.95% | loop, tt 27 C | hand | met |
-| function_corners: map error | ≤ 5% | 1.58% to 2.13% | loop, six points | f082c99 | stale |
-| decisions | 0 | 0 (tt 27 C); 0 | loop | hand; f082c99 | stale at six points |
-| streams_distinct | ≥ 20 | 54 (tt 27 C); 40 to 47 | loop | hand; f082c99 | stale at six points |
-| x_bound: peak X over A | ≤ 1.12 | 1.02 (tt 27 C); 1.01 to 1.04 | loop | hand; f082c99 | stale at six points |
+| function_corners: map error | ≤ 5% | 1.91% (ss -40 C), 2.15% (ff 85 C); 1.58% to 2.13% | loop | hand; f082c99 | met at two points, stale at four |
+| decisions | 0 | 0 (tt 27 C, ss -40 C, ff 85 C); 0 | loop | hand; f082c99 | stale at four points |
+| streams_distinct | ≥ 20 | 54, 44, 50 (tt 27 C, ss -40 C, ff 85 C); 40 to 47 | loop | hand; f082c99 | stale at four points |
+| x_bound: peak X over A | ≤ 1.12 | 1.02, 1.02, 1.01 (tt 27 C, ss -40 C, ff 85 C); 1.01 to 1.04 | loop | hand; f082c99 | stale at four points |
 | x_bound_mismatch | ≤ 1.12 | 1.03 to 1.07 | loop, tt, 4 samples | f082c99 | stale |
-| bits_toggle | ≥ 1 | 73 (tt 27 C); 67 to 74 | loop | hand; f082c99 | stale at six points |
+| bits_toggle | ≥ 1 | 73, 68, 70 (tt 27 C, ss -40 C, ff 85 C); 67 to 74 | loop | hand; f082c99 | stale at four points |
 | power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | hand | met |
 | b_ratio: worst B error | ≤ 3% | 0.97% to 1.65% | slope, six points | 73d5cd4 | met |
 | b_ratio_mismatch | ≤ 3% | 0.97% to 1.28% | slope, tt, 10 samples | 73d5cd4 | met |
@@ -113,7 +113,7 @@ The six points are tt, ss and ff at -40 C and 85 C.
 | logic_routed | 0 | 0 | test_flow | f082c99 | met, logic unchanged |
 | clock_20mhz (stretch) | ≤ 5% | 1.88% | loop20, tt 27 C, 50 cycles | f082c99 | stale |
 | spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 16.1 dB | model, tt, ss, ff | hand | missed |
-| code_timing (project row) | 0 | 0 (tt 27 C); 0 | loop | hand; f082c99 | stale at six points |
+| code_timing (project row) | 0 | 0 (tt 27 C, ss -40 C, ff 85 C); 0 | loop | hand; f082c99 | stale at four points |
 | code_hold, norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | f082c99 | met, kimzo_norm unchanged |
 | clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.25 ns worst (ff 85 C) | clkgen, six points | hand | met |
 | hold_rail (project row) | ≤ 0.5% of A | 0.29% (-40 C), 0.11% (85 C) | supply_step, tt | hand | met |
@@ -122,8 +122,8 @@ The six points are tt, ss and ff at -40 C and 85 C.
 The whole of signoff/kimzo_core.toml, run by hand on this netlist, ends in SIGNOFF PASS: the kit's
 KLayout DRC and Magic DRC with no error, LVS match, extraction, b_ratio_core and the planted layout
 fault, which LVS catches. The
-hold rail sits 16.2 mV below vdd with the lines of three channels switching (loop, tt 27 C, mean
-over the second half of the run). The planted fault hold_line_driver_on_vdd moves rail_pct to
+hold rail sits 16.0 to 16.2 mV below vdd with the lines of three channels switching (loop at tt
+27 C, ss -40 C and ff 85 C, mean over the second half of the run). The planted fault hold_line_driver_on_vdd moves rail_pct to
 0.98% at tt 85 C and 1.32% at tt -40 C (the deck that signoff wrote, with the patch applied by
 hand and only the bias and J runs held); the sign-off's faults check did not run.
 
