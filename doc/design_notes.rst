@@ -96,7 +96,8 @@ with nothing held is that path's share, and the shares that the bias lines and J
 as rail_pct. The bench also carries the phase-line load of the other two channels, so the rail
 sees the IP's line charge.
 
-Attempts, each aimed at the largest share that the bench printed:
+The first build follows the path that the earlier bench had found (the dummy and the n-wells);
+the second is aimed at the largest share that the new print showed:
 
 1. Only the drivers of ph1b and ph2b (the lines high in hold) on vddh, 22 kohm and 75 pF. At tt
    27 C (schematic) the largest shift fell to 1.17% of A, with 0.01% to 0.05% through the lines and
@@ -130,6 +131,13 @@ and 27.1 ns (85 C), against 0.90% to 1.65% and 36.6 ns and 27.4 ns before. The o
 input at tt 27 C is 0.77% of A against 0.82% on the netlist before (slope, one hand run of each),
 so the dummies still cancel, and the switches lose little drive with the phase lines on vddh. The
 zero-input output at the other points was not compared.
+
+Two slips of the new bench cost a run each. The four held runs wrote one file with no name,
+because ngspice reads $path.dat as a variable called path.dat; the file names now use {$path}.
+The source that makes pbias follow vdd read 260% of A, because a brace expression inside a B
+source is pasted in without parentheses, so v(vdd) - {vdd0 - pbias0} became v(vdd) - vdd0 - pbias0;
+it is now written v(vdd) - {vdd0} + {pbias0}. A 30 um long nfet gate had no model bin in the kit,
+so the rail's gates are 20 um long.
 
 At power-up the diode brings vddh to within about 0.45 V of vdd, and the filter closes the rest to
 30 mV in about 2.6 time constants, 4.0 us at 27 C and 4.9 us at -40 C. These are computed from the

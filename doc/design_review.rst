@@ -243,8 +243,9 @@ Review of the corners run and the hold rail
 -------------------------------------------
 
 The whole run of the corners work and the plan for a quiet hold rail were read again as netlists,
-benches and the CI script. The findings of that reading that apply to this single-iteration
-channel are below; the two-iteration channel is not landed.
+benches and the CI script. G1, G3, G5, T1, T3 and T5 concern the two-iteration channel only. Their
+rows stand on the branch two-iterations, and they stay open until that channel lands. The other
+findings are below, with their state on this single-iteration channel.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,25 @@ channel are below; the two-iteration channel is not landed.
        rail's share is 0.11% to 0.55% of A. The budget left no room for J, which is now the
        largest share.
      - hold_rail and supply_step's shares at six points.
+   * - G4
+     - The whole CI costs 457 CPU-minutes.
+     - medium
+     - Not met. The supply_step bench now runs five times a point, so the cost grew.
+     - ci_cpu in signoff/pending; README, Sign-off.
+   * - G8
+     - `make loop` runs for half an hour and prints nothing until it ends.
+     - medium
+     - Not done on this channel.
+     - None yet.
+   * - G9
+     - The README's figures did not describe the netlist on main.
+     - low
+     - The README names the run of every figure and marks as stale those from the run before the
+       hold rail.
+     - README, Results.
+   * - G10
+     - The loop runs finished within about a tenth of signoff's time-out.
+     - high
+     - Not met. On this machine a loop run did not finish within its 35-minute time-out beside
+       seven others, and the whole run was stopped.
+     - README, Sign-off; ci_cpu in signoff/pending.
