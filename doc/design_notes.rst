@@ -118,10 +118,21 @@ the second is aimed at the largest share that the new print showed:
 The J share is the core's own vdd: the p+ drains of the J cascodes (five 6.4 um units on each
 cell's drain) sit in the vdd n-well, so a step puts its junction charge on xin and xo while cell 2
 tracks, and cell 2's held gate has not settled it out 8 ns later, least of all at 85 C. Moving the
-J stacks' n-well onto vddh would trade that for a body effect of about 20 mV on their thresholds
-while the rail lags, which is a larger error. The levers left are a J with less drain junction
-on the cells' drains and a faster cell 2, both in the drawn core; neither is tried yet, so this is
-two attempts, not three, and supply_step stays in signoff/pending.
+J stacks' n-well onto vddh trades that for a body effect on their thresholds while the rail lags,
+and the third attempt measured how much:
+
+3. J's n-well on vddh, tried as an edit of the extracted core's netlist in the supply_step deck
+   that signoff wrote at tt 85 C (hand runs, the body terminal of each J pfet moved from vdd to
+   vddh, no redraw). Against 2.67% of A for the netlist as drawn, the J cascodes alone on vddh
+   read 2.08%. Cell 1's J share fell from -2.28% to 1.24%, but cell 2's grew from -0.28% to
+   -1.52%, since the cascodes' sources follow vdd while their n-well does not. With the J sources
+   on vddh as well, the held current follows vdd - vddh through the body effect and the bench
+   reads 89.9%. Not kept.
+
+After these three attempts supply_step stays unmet in signoff/pending with the drawn core's
+0.63% to 2.98% of A. The levers left, a J with less drain junction on the cells' drains and a
+faster cell 2 (by a first-order estimate, about 1.8 times its bias current for the 8 ns between
+the late step and the sample at 85 C), both change the drawn core and every bench that settles through it.
 
 The loop at tt 27 C with the rail (extracted core, the deck that signoff wrote, run by hand because
 it passed its 35-minute time-out beside eight other simulations) gives a map error of 1.95% of A,
@@ -689,6 +700,117 @@ Kept: the slope bench holds each level for three periods instead of four (b_rati
 from 1.21% to 1.30%), the loop releases its reset 200 ns earlier, the stretch loop at 20 MHz runs
 50 cycles instead of 100, and the model bench runs on ideal phases. The budget is still missed; the
 README records the sum of the last whole run.
+
+The truncation tolerance and the solver were costed again on short copies of the loop deck that
+signoff wrote for the hold-rail netlist (extracted core, one ngspice thread each, six or eight copies
+side by side on this 8-core machine). At tt 27 C the copy runs 20 cycles, at ff 85 C 30 cycles,
+where the flips of the run synchronizer had been seen. CPU seconds, accepted time points and the
+loop script's figures over the cycles run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options beside klu, gear and pivrel=0.5
+     - Point
+     - CPU s
+     - Time points
+     - Map error
+     - Code errors
+   * - trtol=1 (kept)
+     - tt 27 C
+     - 430
+     - 16,277
+     - 1.98%
+     - 0
+   * - default trtol
+     - tt 27 C
+     - 245
+     - 8,449
+     - 1.93%
+     - 0
+   * - trtol=1, reltol=2e-3
+     - tt 27 C
+     - 355
+     - 12,885
+     - 2.00%
+     - 0
+   * - trtol=1, abstol=1e-10
+     - tt 27 C
+     - 423
+     - 16,266
+     - 1.98%
+     - 0
+   * - sparse solver, default trtol
+     - tt 27 C
+     - 375
+     - 8,456
+     - 1.93%
+     - 0
+   * - trtol=1, 1 ns maximum step
+     - tt 27 C
+     - 400
+     - 14,335
+     - 1.97%
+     - 0
+   * - trtol=1 (kept)
+     - ff 85 C
+     - 850
+     - 21,855
+     - 2.05%
+     - 0
+   * - trtol=2
+     - ff 85 C
+     - 754
+     - 17,722
+     - 1.99%
+     - 0
+   * - trtol=3
+     - ff 85 C
+     - 679
+     - 15,778
+     - 2.13%
+     - 0
+   * - default trtol
+     - ff 85 C
+     - 550
+     - 11,939
+     - 1.91%
+     - 0
+   * - default trtol, gmin=1e-10
+     - ff 85 C
+     - 553
+     - 11,910
+     - 1.92%
+     - 1
+   * - default trtol, pivrel=1
+     - ff 85 C
+     - 563
+     - 11,928
+     - 1.96%
+     - 0
+   * - default trtol, rshunt=1e12
+     - ff 85 C
+     - 551
+     - 11,880
+     - 1.93%
+     - 0
+
+The map errors of different options are not comparable cycle by cycle, since the orbits part
+after a few cycles. Most time points fall in three clusters, the rising clock edge, the end of the
+sense window and the falling clock edge (about 440 of 640 a period at trtol=1); the 0.5 ns step
+sets the rest, so a longer maximum step buys little. At most the default truncation tolerance
+saves 1.55 to 1.76 times, and with it a flip came back within 30 cycles at ff 85 C (the gmin
+copy). The eleven loop runs would still take about 190 CPU-minutes alone, so no option brings the
+whole run within 200 CPU-minutes, and trtol=1 is kept.
+
+For the benches that hold the channel in reset or run on ideal phases, where no flip-flop is
+clocked, the default tolerance was run beside trtol=1 (signoff sim, one run each, hand runs):
+slope at tt 27 C 159 against 239 CPU-s, settling at ss -40 C 123 against 189, supply_step at
+tt 85 C 250 against 401, comparator at tt 27 C 43 against 69 and model at tt 27 C 392 against 539.
+The figures moved by up to 0.11% of A on slope's zero-input output, 0.12% of A on the comparator
+offset and 0.19% of A on the supply step, and the model's zero-input outputs by 0.4% to 0.6% of A.
+The saving, about 60 CPU-minutes of the whole run, does not close the gap either, so these benches
+also keep trtol=1.
 
 A flip of the run synchronizer cost a whole cycle
 -------------------------------------------------

@@ -130,7 +130,7 @@ hand and only the bias and J runs held); the sign-off's faults check did not run
 The +A source is 5% stronger than the -A sink, which brings the model's ones fraction from 0.446
 up to 0.465 at -5% comparator offset and adds about 1% of A to the map error, since the error is
 judged against one A for both signs. The missed rows stand in signoff/pending with their best
-figures. supply_step has two recorded attempts in doc/design_notes.rst (the quiet hold rail), and
+figures. supply_step has three recorded attempts in doc/design_notes.rst (the quiet hold rail), and
 transition_fraction three. The transition fraction misses because the map's sign stream is
 anti-persistent. The comparator bench and the model bench take their phases from ideal sources at
 the clkgen bench's edge times, the phase lines at the level of vddh, so their figures do not
