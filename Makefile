@@ -4,6 +4,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
+# CPU time of the loop at tt 27 C, from a 20-cycle copy of its deck (430 s) scaled to the run's 105.5 periods
+LOOP_MINUTES := 30
 
 .PHONY: all loop deps decks test signoff check sim crossings plots clean layout layout-plot noise stream-attempts
 
@@ -12,6 +14,8 @@ all: decks test
 # the main job: the whole circuit at the typical corner, with its three bit streams
 # the streams are printed even when a row misses; the exit status then says so
 loop: deps decks layout
+	@echo "make loop: three channels, the normalizer and the clock generator on transistors, 100 cycles at tt 27 C"
+	@echo "make loop: one ngspice run of about $(LOOP_MINUTES) CPU-minutes with nothing printed until it ends"
 	@status=0; \
 	signoff sim $(CONFIG) loop --corner tt --samples 0 --at temp=27 || status=$$?; \
 	grep -h "^stream" build/signoff/kimzo.sim.loop/spec/loop/*/post.log || status=1; \

@@ -264,7 +264,8 @@ findings are below, with their state on this single-iteration channel.
      - The switch pfets sit in n-wells on the quiet hold rail vddh, and all four phase drivers run
        from it (only the hold-high lines on the rail broke the switches' charge balance for a
        step just before a cell samples). The bench prints each path's share. Not met: 0.63% to
-       2.98% of A, the largest share now J's drain junctions while cell 2 samples (design notes,
+       2.98% of A, the largest share now J's drain junctions while cell 2 samples. A third
+       attempt, J's n-well on vddh, trades the junction charge for body effect (design notes,
        the quiet hold rail).
      - supply_step at six points with its shares; hold_rail (rail_pct at tt, -40 C and 85 C) with
        the planted fault hold_line_driver_on_vdd; supply_step in signoff/pending.
@@ -300,13 +301,17 @@ findings are below, with their state on this single-iteration channel.
    * - G4
      - The whole CI costs 457 CPU-minutes.
      - medium
-     - Not met. The supply_step bench now runs five times a point, so the cost grew.
+     - Not met. The supply_step bench now runs five times a point, so the cost grew. The
+       transient options were costed on short copies of the loop (design notes, CPU time of the
+       whole run): none saves more than 1.76 times, and the one that does brings back the
+       flip-flop flips.
      - ci_cpu in signoff/pending; README, Sign-off.
    * - G8
      - `make loop` runs for half an hour and prints nothing until it ends.
      - medium
-     - Not done on this channel.
-     - None yet.
+     - `make loop` now says what it simulates and about how long the run takes before it
+       starts. Its cost is not lower.
+     - `make loop` (the two lines it prints first).
    * - G9
      - The README's figures did not describe the netlist on main.
      - low
