@@ -128,15 +128,13 @@ corner. The ss and ff points are at -40 C and 85 C where the row asks for both t
 at -40 C (ss) and 85 C (ff) otherwise. The comparator's figure is the 3 sigma bound about the mean
 of 30 mismatch samples at each corner.
 
-The table below and the plots are those of the whole run of f082c99, before the quiet hold rail,
-and are stale for the netlist described here. No whole run of that netlist finished (README,
-Results), which lists the figures that were run again and their runs. The supply step paragraph
-below gives the hold rail's own runs.
+The table below and the plots are those of the whole run of commit 0a847c7 (clean clone, empty
+HOME), which simulated the netlist described here.
 
 .. include:: datasheet_figures.rst
 
 The drawn core alone (signoff/kimzo_core.toml) is clean in DRC (the kit's KLayout deck and Magic)
-and LVS, and its B error on the extracted core at tt is 1.06% (slope, in the same whole run).
+and LVS, and its B error on the extracted core at tt is 1.05% (slope, in the same whole run).
 
 Rows not met
 ~~~~~~~~~~~~

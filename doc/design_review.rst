@@ -315,12 +315,13 @@ findings are below, with their state on this single-iteration channel.
    * - G9
      - The README's figures did not describe the netlist on main.
      - low
-     - The README names the run of every figure and marks as stale those from the run before the
-       hold rail.
-     - README, Results.
+     - The README's table and the datasheet's table and plots come from one whole run, of
+       commit 0a847c7, which simulated the netlist on main.
+     - README, Results; the datasheet's figures.
    * - G10
      - The loop runs finished within about a tenth of signoff's time-out.
      - high
-     - Not met. On this machine a loop run did not finish within its 35-minute time-out beside
-       seven others, and the whole run was stopped.
+     - Not met. In the whole run of 0a847c7 the loop runs took 31 to 40 minutes each beside seven
+       others, and six passed the former 35-minute time-out. The time-out, a guard against a hung
+       run, is now 70 minutes, and the runs take more than half of it.
      - README, Sign-off; ci_cpu in signoff/pending.

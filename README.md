@@ -69,63 +69,55 @@ dout on the rising edge of clk.
 
 ## Results
 
-The quiet hold rail changed the netlist after the last whole `.ci/run` that finished (commit
-f082c99, which ended in SIGNOFF OPEN for signoff/kimzo.toml and SIGNOFF PASS for
-signoff/kimzo_core.toml). A whole `.ci/run` of commit 73d5cd4 was started in a clean clone with an
-empty HOME on this machine. The eight loop runs of its first wave passed their 35-minute time-out
-unfinished, and the run was stopped after its slope and settling runs to leave the time for loop
-runs by hand (the same deck at tt 27 C took 72 minutes beside eight other simulations). So no whole run of this
-commit exists. Each figure below names its source:
-
-- **73d5cd4**: the runs of that whole `.ci/run` that finished (slope at six points and ten
-  samples, settling at ss).
-- **hand**: single runs made while designing, of the same netlists (signoff sim, or the deck that
-  it wrote, run by hand at tt 27 C for the loop).
-- **f082c99**: the last whole run, of the netlist before the hold rail. These figures are stale
-  for this commit and were not rerun.
+Every figure below comes from the whole `.ci/run` of commit 0a847c7 (clean clone, empty HOME, this
+8-core machine). It ended in SIGNOFF OPEN for signoff/kimzo.toml, with 28 of 30 rows met and the
+two missed rows on the pending list, all four planted faults caught, and SIGNOFF PASS for
+signoff/kimzo_core.toml. The netlist is the one that the quiet hold rail brought in, and the
+commits after that run change only documents and plots.
 
 kimzo_core is simulated from its extracted layout (capacitance only) in every transistor bench,
 and every other block from its schematic with junction areas and estimated wire loads. The
 stream rows come from the real-number model with parameters from block runs on the extracted core.
 The six points are tt, ss and ff at -40 C and 85 C.
 
-| Row | Limit | Figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_typical: map error, three channels | ≤ 5% | 1.95% | loop, tt 27 C | hand | met |
-| function_corners: map error | ≤ 5% | 1.91% (ss -40 C), 2.15% (ff 85 C); 1.58% to 2.13% | loop | hand; f082c99 | met at two points, stale at four |
-| decisions | 0 | 0 (tt 27 C, ss -40 C, ff 85 C); 0 | loop | hand; f082c99 | stale at four points |
-| streams_distinct | ≥ 20 | 54, 44, 50 (tt 27 C, ss -40 C, ff 85 C); 40 to 47 | loop | hand; f082c99 | stale at four points |
-| x_bound: peak X over A | ≤ 1.12 | 1.02, 1.02, 1.01 (tt 27 C, ss -40 C, ff 85 C); 1.01 to 1.04 | loop | hand; f082c99 | stale at four points |
-| x_bound_mismatch | ≤ 1.12 | 1.03 to 1.07 | loop, tt, 4 samples | f082c99 | stale |
-| bits_toggle | ≥ 1 | 73, 68, 70 (tt 27 C, ss -40 C, ff 85 C); 67 to 74 | loop | hand; f082c99 | stale at four points |
-| power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | hand | met |
-| b_ratio: worst B error | ≤ 3% | 0.97% to 1.65% | slope, six points | 73d5cd4 | met |
-| b_ratio_mismatch | ≤ 3% | 0.97% to 1.28% | slope, tt, 10 samples | 73d5cd4 | met |
-| settling | ≤ 45 ns | 37.9 ns (-40 C), 27.1 ns (85 C) | settling, ss | 73d5cd4 | met |
-| supply_step | ≤ 1% of A | 0.63% to 2.98% | supply_step, six points | hand | missed |
-| comparator_offset (3 sigma about the mean) | ±5% of A | -0.31% to 2.04% (tt), 0.76% to 3.05% (ss), -0.74% to 2.03% (ff); without mismatch 0.97% (tt), 1.96% (ss), 0.77% (ff) | comparator, schematic | f082c99; hand | stale for mismatch |
-| model_agreement | ≤ 2% of A | 0.91% (tt), 1.49% (ss), 1.12% (ff) | model | hand | met |
-| longest_run | ≤ 33 | 3 | model, tt, ss, ff at ±5% offset | hand | met |
-| ones_fraction | 0.45 to 0.55 | 0.465 to 0.525 | model, tt, ss, ff at ±5% offset | hand | met |
-| transition_fraction | 0.46 to 0.54 | 0.735 to 0.746 | model, tt, ss, ff at ±5% offset | hand | missed |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | test_logic | f082c99 | met, logic unchanged |
-| logic_slack_slow, logic_slack_fast | ≥ 0 ns | 0.668 ns, 0.241 ns | test_flow, 5% derate | f082c99 | met, logic unchanged |
-| logic_routed | 0 | 0 | test_flow | f082c99 | met, logic unchanged |
-| clock_20mhz (stretch) | ≤ 5% | 1.88% | loop20, tt 27 C, 50 cycles | f082c99 | stale |
-| spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 16.1 dB | model, tt, ss, ff | hand | missed |
-| code_timing (project row) | 0 | 0 (tt 27 C, ss -40 C, ff 85 C); 0 | loop | hand; f082c99 | stale at four points |
-| code_hold, norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | f082c99 | met, kimzo_norm unchanged |
-| clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.25 ns worst (ff 85 C) | clkgen, six points | hand | met |
-| hold_rail (project row) | ≤ 0.5% of A | 0.29% (-40 C), 0.11% (85 C) | supply_step, tt | hand | met |
-| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.05% | slope, tt, extracted | hand, whole signoff/kimzo_core.toml: SIGNOFF PASS | met |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typical: map error, three channels | ≤ 5% | 1.95% | loop, tt 27 C | met |
+| function_corners: map error | ≤ 5% | 1.61% to 2.22% | loop, six points | met |
+| decisions | 0 | 0 | loop, six points | met |
+| streams_distinct | ≥ 20 | 36 to 52 | loop, six points | met |
+| x_bound: peak X over A | ≤ 1.12 | 1.01 to 1.04 | loop, six points | met |
+| x_bound_mismatch | ≤ 1.12 | 0.99 to 1.03 | loop, tt, 4 samples | met |
+| bits_toggle | ≥ 1 | 67 to 71 | loop, six points | met |
+| power | ≤ 2.7 mW | 1.25 mW | loop, tt 27 C | met |
+| b_ratio: worst B error | ≤ 3% | 0.97% to 1.65% | slope, six points | met |
+| b_ratio_mismatch | ≤ 3% | 0.97% to 1.28% | slope, tt, 10 samples | met |
+| settling | ≤ 45 ns | 37.9 ns (-40 C), 27.1 ns (85 C) | settling, ss | met |
+| supply_step | ≤ 1% of A | 0.63% to 2.98% | supply_step, six points | missed |
+| comparator_offset (3 sigma about the mean) | ±5% of A | -0.40% to 1.99% (tt), 0.55% to 3.15% (ss), -0.76% to 1.96% (ff) | comparator, 30 samples, schematic | met |
+| model_agreement | ≤ 2% of A | 0.91% (tt), 1.49% (ss), 1.12% (ff) | model | met |
+| longest_run | ≤ 33 | 3 | model, tt, ss, ff at ±5% offset | met |
+| ones_fraction | 0.45 to 0.55 | 0.465 to 0.525 | model, tt, ss, ff at ±5% offset | met |
+| transition_fraction | 0.46 to 0.54 | 0.735 to 0.746 | model, tt, ss, ff at ±5% offset | missed |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | test_logic | met |
+| logic_slack_slow, logic_slack_fast | ≥ 0 ns | 0.668 ns, 0.241 ns | test_flow, 5% derate | met |
+| logic_routed | 0 | 0 | test_flow | met |
+| clock_20mhz (stretch) | ≤ 5% | 2.00% | loop20, tt 27 C, 50 cycles | met |
+| spectrum_flat (stretch) | ≤ 3 dB | 14.2 to 16.1 dB | model, tt, ss, ff | missed |
+| code_timing (project row) | 0 | 0 | loop, six points | met |
+| code_hold, norm_code, norm_reset (project rows) | 0 | 0 | norm, six points | met |
+| clock_modes, clock_gap12, clock_gap21 (project rows) | 0, ≥ 2 ns | 0, 2.25 ns worst (ff 85 C) | clkgen, six points | met |
+| hold_rail (project row) | ≤ 0.5% of A | 0.29% (-40 C), 0.11% (85 C) | supply_step, tt | met |
+| b_ratio_core (kimzo_core.toml) | ≤ 3% | 1.05% | slope, tt, extracted | met |
 
-The whole of signoff/kimzo_core.toml, run by hand on this netlist, ends in SIGNOFF PASS: the kit's
-KLayout DRC and Magic DRC with no error, LVS match, extraction, b_ratio_core and the planted layout
-fault, which LVS catches. The
-hold rail sits 16.0 to 16.2 mV below vdd with the lines of three channels switching (loop at tt
-27 C, ss -40 C and ff 85 C, mean over the second half of the run). The planted fault hold_line_driver_on_vdd moves rail_pct to
-0.98% at tt 85 C and 1.32% at tt -40 C (the deck that signoff wrote, with the patch applied by
-hand and only the bias and J runs held); the sign-off's faults check did not run.
+The supply step reads 1.00% (tt), 0.72% (ss) and 0.63% (ff) at -40 C and 2.65% to 2.98% at 85 C.
+The hold rail sits 15.4 to 16.5 mV below vdd with the lines of three channels switching (loop, mean
+over the second half of the run, six points and tt 27 C).
+
+signoff/kimzo_core.toml ends in SIGNOFF PASS in the same run: the kit's KLayout DRC and Magic DRC
+with no error, LVS match, extraction, b_ratio_core and the planted layout fault, which LVS catches.
+The planted fault hold_line_driver_on_vdd moves rail_pct to 1.32% at tt -40 C and 0.98% at tt 85 C,
+and the faults check catches all four planted faults.
 
 The +A source is 5% stronger than the -A sink, which brings the model's ones fraction from 0.446
 up to 0.465 at -5% comparator offset and adds about 1% of A to the map error, since the error is
@@ -139,10 +131,9 @@ include kimzo_clkgen's own skews.
 ![Return map at tt](doc/return_map_tt.png)
 
 The return map above is X(n + 1) against X(n) of the three channels in the loop bench at tt and
-27 C (extracted core, the hand run of this netlist in the table), each point coloured by the slope
-code of its cycle, over the ideal map for each code. `make plots` redraws it and the datasheet's
-plots from the last whole run with scripts/plot_return_map.py and scripts/plot_datasheet.py, which
-need matplotlib; the datasheet's plots are still those of f082c99.
+27 C (extracted core, the whole run above), each point coloured by the slope code of its cycle,
+over the ideal map for each code. `make plots` redraws it and the datasheet's plots from the last
+whole run with scripts/plot_return_map.py and scripts/plot_datasheet.py, which need matplotlib.
 
 ## Use
 
@@ -212,41 +203,40 @@ LVS, capacitance extraction, its planted layout fault (caught by LVS) and its B 
 
 `.ci/run` prints the processor time of the whole check (user and system time of every process
 that `make check` waited for, from getrusage) beside the wall time of each check in report.json,
-which gives wall time only. The whole `.ci/run` of commit f082c99 (clean clone, empty HOME, this
-8-core machine) took 443.4 CPU-minutes in 70.4 minutes of wall time (67.2 minutes for
-kimzo.toml's checks and 2.8 for kimzo_core.toml's in report.json). The run folders give the share
-of each bench (wall time of each folder with eight runs side by side, so slower than alone):
+which gives wall time only. The whole `.ci/run` of commit 0a847c7 (clean clone, empty HOME, this
+8-core machine) took 618.6 CPU-minutes in 94.0 minutes of wall time (90.4 minutes for kimzo.toml's
+checks and 3.1 for kimzo_core.toml's in report.json). The run folders give the share of each bench
+(wall time of each folder with up to eight runs side by side, so slower than alone):
 
 | Bench | Runs | Minutes (run-folder times) |
 |---|---|---|
-| loop | 11 | 294.6 |
-| loop20 | 1 | 12.5 |
-| slope | 16 | 39.9 |
-| settling | 2 | 3.4 |
-| supply_step | 6 | 6.0 |
-| comparator | 90 | 48.8 |
-| model | 9 | 18.4 |
-| clkgen | 6 | 2.7 |
-| norm | 6 | 0.7 |
-| test_flow | 1 | 4.1 |
+| loop | 11 | 392.3 |
+| loop20 | 1 | 13.6 |
+| slope | 16 | 54.6 |
+| settling | 2 | 4.4 |
+| supply_step | 6 | 41.9 |
+| comparator | 90 | 57.8 |
+| model | 9 | 20.7 |
+| clkgen | 6 | 3.1 |
+| norm | 6 | 0.8 |
+| test_flow | 1 | 4.6 |
 | test_logic | 1 | 0.2 |
-| sum | 149 | 431.2 |
+| planted faults | 4 | 23.5 |
+| sum | 153 | 617.5 |
 
-The budget of 200 CPU-minutes is missed by more than twice (F9 of the review, not met, and listed
-as ci_cpu in signoff/pending). The run of 5275bb0 had taken 221.9 CPU-minutes; trtol=1, which
-stopped the kit flip-flop flips that had cost a cycle of steering at ff 85 C, takes about 1.8 times
-the loop's time points. A 2-core machine would not finish within CI's 120 minutes, and none was
-tried.
+The budget of 200 CPU-minutes is missed by about three times (F9 and G4 of the review, not met, and
+listed as ci_cpu in signoff/pending), and the run is far from the 30 minutes that CI aims at. The
+loop's eleven runs take about two thirds of it: 31 to 37 minutes each at 27 C and 85 C and 38 to
+40 minutes at -40 C with eight side by side. trtol=1, which stopped the kit flip-flop flips, takes
+about 1.8 times the loop's time points, and the design notes (CPU time of the whole run) cost the
+other transient options on short copies of the loop. None saves more than 1.76 times. A 2-core
+machine would need about five hours for this run, far beyond CI's 120 minutes, and none was tried.
 
-This machine is slower than the one of that run. With eight simulations side by side a loop run
-did not finish within its 35-minute time-out (the tt 27 C run took 72 minutes by hand beside eight
-others), a slope run took about 8 minutes and a settling run about 9, and one supply_step point
-(five runs of the channel since the bench prints each path's share) about 22 minutes. The time-outs
-of slope, settling and supply_step were set to 25, 25 and 45 minutes from those times; the loop's
-stays at 35 minutes, which no run here could meet. The supply_step shares add about four times the
-bench's former cost at each of its six points, and the planted fault hold_line_driver_on_vdd reruns
-two of them. The whole `.ci/run` of 73d5cd4 was stopped after its slope and settling runs, so it
-gives no CPU sum.
+Six of the eleven loop runs passed the loop's former 35-minute time-out, so the time-outs, which guard
+against a hung run and judge no figure, are now 70 minutes for the loop, 40 for loop20 and 30 for
+the model bench. The runs do not finish within half of that time-out, as G10 of the review asks.
+The supply_step bench makes five runs a point to print each path's share, and the planted fault
+hold_line_driver_on_vdd reruns two of its points.
 
 ## Model and production test logic
 
