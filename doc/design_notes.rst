@@ -837,5 +837,5 @@ The +A source's junction perimeter
 ----------------------------------
 When the +A source was widened to 8.4 um its pd and ps were written as 16.98 um instead of
 2 x 8.4 + 0.58 = 17.38 um, the rule of every other device in the file. The whole run of f082c99 was
-made with 16.98. The perimeter was corrected afterwards and not run again; 0.4 um of junction
-perimeter on the source's drain and vdd side is far below anything the benches resolve.
+made with 16.98. The perimeter was corrected afterwards, and the whole run of 0a847c7, with the
+hold rail as well, is the first whole run with 17.38 um.
