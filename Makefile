@@ -4,7 +4,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/kimzo.toml
 CORNER ?= tt
 BENCH ?= loop
-# CPU time of the loop at tt 27 C, from a 20-cycle copy of its deck (430 s) scaled to the run's 105.5 periods
+# CPU time of the loop at tt 27 C: a 20-cycle copy of its deck took 430 s beside five others, scaled
+# to the run's 105.5 periods; the whole run of 0a847c7 took 36.8 minutes beside seven others
 LOOP_MINUTES := 30
 
 .PHONY: all loop deps decks test signoff check sim crossings plots clean layout layout-plot noise stream-attempts

@@ -799,8 +799,9 @@ The map errors of different options are not comparable cycle by cycle, since the
 after a few cycles. Most time points fall in three clusters, the rising clock edge, the end of the
 sense window and the falling clock edge (about 440 of 640 a period at trtol=1); the 0.5 ns step
 sets the rest, so a longer maximum step buys little. At most the default truncation tolerance
-saves 1.55 to 1.76 times, and with it a flip came back within 30 cycles at ff 85 C (the gmin
-copy). The eleven loop runs would still take about 190 CPU-minutes alone, so no option brings the
+saves 1.55 to 1.76 times, and with it a code error, the mark of a flip-flop flip, came back
+within 30 cycles at ff 85 C (the gmin copy; its latch nodes were not saved). The eleven loop
+runs would still take about 190 CPU-minutes alone, so no option brings the
 whole run within 200 CPU-minutes, and trtol=1 is kept.
 
 For the benches that hold the channel in reset or run on ideal phases, where no flip-flop is

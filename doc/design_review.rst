@@ -243,9 +243,9 @@ Review of the corners run and the hold rail
 -------------------------------------------
 
 The whole run of the corners work and the plan for a quiet hold rail were read again as netlists,
-benches and the CI script. G1, G3, G5, T1, T3 and T5 concern the two-iteration channel only. Their
-rows stand on the branch two-iterations, and they stay open until that channel lands. The other
-findings are below, with their state on this single-iteration channel.
+benches and the CI script. G1, G3, G5, T1, T3 and T5 ask for the two-iteration channel, which was
+built on a branch that did not land and is not in this repository. They are below with their state
+on this single-iteration channel, beside the other findings.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +256,44 @@ findings are below, with their state on this single-iteration channel.
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - Every model stream makes transitions in about 0.74 of its bits, since one decision per
+       iteration carries at most 0.57 bit.
+     - high
+     - Not mended on this channel. Two iterations per clock did not land.
+     - transition_fraction and spectrum_flat (model bench, tt, ss and ff); transition_fraction in
+       signoff/pending.
+   * - G3
+     - The steering delivers the previous decision for about 1.5 ns at the start of a track window,
+       and xo spikes as the route opens.
+     - medium
+     - Not mended. The settling bench steps the cells from a bench source with the channel in
+       reset, so its 37.9 ns at ss -40 C does not include this start; the loop's map error does.
+     - loop (map error at six points); no bench prints the first nanoseconds of a track window.
+   * - G5
+     - The base and D0 units sit one slot either side of the mirror's centroid, so a linear
+       gradient moves codes 0 and 2.
+     - medium
+     - Not mended. The drawn mirror is unchanged.
+     - None: no bench applies a process gradient; b_ratio and b_ratio_mismatch cover random
+       mismatch only.
+   * - T1
+     - A code bank clocked on a clock edge races the end of a track window.
+     - medium
+     - Applies to the two code banks of the two-iteration channel. This channel registers D1 and
+       D0 on the falling clock edge, while cell 2 tracks in ph2.
+     - code_hold (norm, six points) with the planted fault norm_register_rising_edge;
+       code_timing (loop, six points).
+   * - T3
+     - Each cell must settle in 30 ns at ss -40 C within a 37 ns track window.
+     - medium
+     - Applies to the two-iteration channel. This channel's row (45 ns) is met at 37.9 ns.
+     - settling at ss, -40 C and 85 C.
+   * - T5
+     - A channel that decides twice a period costs more CI time, with no way down named.
+     - medium
+     - Not met. The costing of G4 was made on this channel's loop.
+     - ci_cpu in signoff/pending; the design notes' cost table.
    * - G2
      - 5.4% to 9.0% of A of supply step on the extracted core. The held gate moved about 0.36 mV
        per 100 mV through the nfet dummy, whose gate is at vdd in hold, and through the switch
@@ -303,15 +341,15 @@ findings are below, with their state on this single-iteration channel.
      - medium
      - Not met. The supply_step bench now runs five times a point, so the cost grew. The
        transient options were costed on short copies of the loop (design notes, CPU time of the
-       whole run): none saves more than 1.76 times, and the one that does brings back the
-       flip-flop flips.
+       whole run), at tt 27 C and ff 85 C rather than at ss as the fix asks: none saves more
+       than 1.76 times, and the one that does brought back a code error at ff 85 C.
      - ci_cpu in signoff/pending; README, Sign-off.
    * - G8
      - `make loop` runs for half an hour and prints nothing until it ends.
      - medium
      - `make loop` now says what it simulates and about how long the run takes before it
        starts. Its cost is not lower.
-     - `make loop` (the two lines it prints first).
+     - `make -n loop` shows the two lines; `make loop` itself was not rerun after the change.
    * - G9
      - The README's figures did not describe the netlist on main.
      - low

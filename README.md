@@ -73,7 +73,7 @@ Every figure below comes from the whole `.ci/run` of commit 0a847c7 (clean clone
 8-core machine). It ended in SIGNOFF OPEN for signoff/kimzo.toml, with 28 of 30 rows met and the
 two missed rows on the pending list, all four planted faults caught, and SIGNOFF PASS for
 signoff/kimzo_core.toml. The netlist is the one that the quiet hold rail brought in, and the
-commits after that run change only documents, plots and the reasons in signoff/pending.
+commits after that run change only documents, plots, comments and the reasons in signoff/pending.
 
 kimzo_core is simulated from its extracted layout (capacitance only) in every transistor bench,
 and every other block from its schematic with junction areas and estimated wire loads. The
