@@ -62,8 +62,11 @@ Ports
    * - rst_n
      - input
      - Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it
-       low for at least 5 µs after vdd and iref start, while the decoupled bias lines and the hold rail
-       settle
+       low for at least 5 µs after vdd and iref have reached their final levels, while the decoupled
+       bias lines and the hold rail settle. Released 5 µs after the start of a 3 µs supply ramp, the
+       hold rail has not settled at ss -40 C and the first cycles of the streams are wrong. Asserting
+       it also clears an orbit that a disturbance has pushed beyond A/(B − 1), which can otherwise
+       hold its stream constant
    * - d_force_en, d_force1, d_force0
      - input
      - Test: with d_force_en high, D1 = d_force1 and D0 = d_force0. Change them in ph2 (clk low)

@@ -152,8 +152,10 @@ so the rail's gates are 20 um long.
 
 At power-up the diode brings vddh to within about 0.45 V of vdd, and the filter closes the rest to
 30 mV in about 2.6 time constants, 4.0 us at 27 C and 4.9 us at -40 C. These are computed from the
-resistor and gate capacitance; no start-up run was made. rst_n must therefore stay low for at
-least 5 us after power-up, against 3 us for the bias lines alone.
+resistor and gate capacitance; the project has no start-up bench. rst_n must therefore stay low
+for at least 5 us after vdd and iref have reached their final levels, against 3 us for the bias
+lines alone. The time counts from the final levels, since a supply ramp eats into a time counted
+from its start.
 
 Kit flip-flops mis-resolve at a 0.5 ns time step
 ------------------------------------------------
@@ -339,8 +341,9 @@ tt but 1.96% to 2.64% at ss -40 C, because cell 1 needs more than cell 2 and one
 It was not kept. supply_step at tt 27 C on the extracted core reads 5.09% of A.
 
 With 16 pF on pbias the lines need about 3 us after iref starts before they are within 3 uV
-(ss -40 C, bias alone with the channels' gates), so rst_n must stay low for at least 3 us after
-power-up. The benches start from an operating point and do not show this.
+(ss -40 C, bias alone with the channels' gates), so the bias lines alone need rst_n low for at
+least 3 us after vdd and iref have reached their final levels; the hold rail raised this to 5 us
+(the quiet hold rail). The benches start from an operating point and do not show this.
 
 Settling has a floor of about 0.5% of A
 ---------------------------------------

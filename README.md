@@ -50,7 +50,7 @@ specification at every corner, the production test mode, the noise estimate and 
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | iref | input | 10 µA reference current into the IP |
 | clk | input | 10 MHz clock, 50% duty |
-| rst_n | input | Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it low for at least 5 µs after vdd and iref start, while the decoupled bias lines and the hold rail settle |
+| rst_n | input | Low: the channels track their seeds (+A/4, −A/2, +3A/4) and the slope code is 0. Hold it low for at least 5 µs after vdd and iref have reached their final levels, while the decoupled bias lines and the hold rail settle. Released 5 µs after the start of a 3 µs supply ramp, the hold rail has not settled at ss -40 C and the first cycles of the streams are wrong. Asserting it also clears an orbit that a disturbance has pushed beyond A/(B − 1), which can otherwise hold its stream constant |
 | d_force_en, d_force1, d_force0 | input | Test: forces the slope code |
 | dout1, dout2, dout3 | output | Bit streams, valid about 15 ns after the rising edge of clk |
 
