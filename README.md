@@ -224,6 +224,13 @@ checks and 3.1 for kimzo_core.toml's in report.json). The run folders give the s
 | planted faults | 4 | 23.5 |
 | sum | 153 | 617.5 |
 
+The whole `.ci/run` of commit 10cd729, which changes only documents since 0a847c7, was run again
+in the same way. It exited 0 with the same verdicts, and its values.csv gives the datasheet's
+table of figures unchanged. It took 682.3 CPU-minutes in 101.7 minutes of wall time (98.5 and
+2.6 minutes in report.json), over the 90 minutes that a whole run may take, and its loop runs took
+31.8 to 39.5 minutes each (from each run folder's deck to its log). The table above is that of
+0a847c7's run.
+
 The budget of 200 CPU-minutes is missed by about three times (F9 and G4 of the review, not met, and
 listed as ci_cpu in signoff/pending), and the run is far from the 30 minutes that CI aims at. The
 loop's eleven runs take about two thirds of it: 31 to 37 minutes each at 27 C and 85 C and 38 to
